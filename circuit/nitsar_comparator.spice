@@ -1,0 +1,95 @@
+* ------------------------------------------------------------------------------
+* nitsar_comparator.spice    StrongARM comparator with output latch
+* ------------------------------------------------------------------------------
+
+.subckt nitsar_comparator INP INN CKC CMP AVDD VSS
+
+* ==============================================================================
+* Clock buffer
+* ==============================================================================
+
+* The long-channel second stage sets about 0.5 ns from CKC to CLKI at tt
+* (0.65 ns at slow_cold), so the comparator resets late and the DAC settles
+* in the low phase.
+XB1N  CLK1  CKC   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u         $ minimum, light load on the kit buffer
+XB1P  CLK1  CKC   AVDD AVDD sg13_lv_pmos w=0.6u  l=0.13u
+XB2N  CLK2  CLK1  VSS  VSS  sg13_lv_nmos w=0.3u  l=1.0u          $ delay stage, L sets the 0.5 ns
+XB2P  CLK2  CLK1  AVDD AVDD sg13_lv_pmos w=0.6u  l=1.0u
+XB3N  CLK3  CLK2  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u         $ restores a sharp edge
+XB3P  CLK3  CLK2  AVDD AVDD sg13_lv_pmos w=1u    l=0.13u
+XB4N  CLKI  CLK3  VSS  VSS  sg13_lv_nmos w=1.5u  l=0.13u         $ drives the tail and four reset gates
+XB4P  CLKI  CLK3  AVDD AVDD sg13_lv_pmos w=3u    l=0.13u
+
+* ==============================================================================
+* StrongARM latch
+* ==============================================================================
+
+* tail and input pair
+XM0   TAIL  CLKI  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u         $ weak tail keeps the pair near weak inversion for gain ahead of M3/M4
+XM1   XA    INP   TAIL VSS  sg13_lv_nmos w=18u   l=0.2u  ng=6    $ 3.6 um2 for offset; short L has the high Vth and gm/Id at 0.6 V, ss, -40 C
+XM2   XB    INN   TAIL VSS  sg13_lv_nmos w=18u   l=0.2u  ng=6    $ as XM1
+
+* cross-coupled pair
+XM3   OA    OB    XA   VSS  sg13_lv_nmos w=2u    l=0.5u          $ 1 um2, its offset enters divided by the first-phase gain of about 6
+XM4   OB    OA    XB   VSS  sg13_lv_nmos w=2u    l=0.5u          $ as XM3
+XM5   OA    OB    AVDD AVDD sg13_lv_pmos w=2u    l=0.3u          $ strong enough to hold the common-mode dip above the inverter threshold at fast_hot
+XM6   OB    OA    AVDD AVDD sg13_lv_pmos w=2u    l=0.3u          $ as XM5
+
+* reset
+XM7   OA    CLKI  AVDD AVDD sg13_lv_pmos w=0.5u  l=0.13u         $ resets in well under the 4 ns low phase
+XM8   OB    CLKI  AVDD AVDD sg13_lv_pmos w=0.5u  l=0.13u
+XM9   XA    CLKI  AVDD AVDD sg13_lv_pmos w=0.5u  l=0.13u         $ full X precharge, no memory of the last decision
+XM10  XB    CLKI  AVDD AVDD sg13_lv_pmos w=0.5u  l=0.13u
+
+* ==============================================================================
+* Output latch
+* ==============================================================================
+
+* first inverters
+* Their threshold is skewed low so that the common-mode dip of OA and OB
+* during regeneration does not reach the latch as a decision on both sides.
+XI1N  SETA  OA    VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u         $ low threshold, about 0.4 AVDD
+XI1P  SETA  OA    AVDD AVDD sg13_lv_pmos w=0.3u  l=0.13u
+XI2N  SETB  OB    VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u         $ as XI1N
+XI2P  SETB  OB    AVDD AVDD sg13_lv_pmos w=0.3u  l=0.13u
+
+* second inverters
+XJ1N  SETA_B SETA VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u         $ minimum, drives one gate
+XJ1P  SETA_B SETA AVDD AVDD sg13_lv_pmos w=0.6u  l=0.13u
+XJ2N  SETB_B SETB VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XJ2P  SETB_B SETB AVDD AVDD sg13_lv_pmos w=0.6u  l=0.13u
+
+* set and reset drivers
+* CMP is pulled up from side A and down from side B, and CMP_B the other way,
+* so both edges of CMP are at most three gates from the StrongARM.
+XDAP  CMP   SETA_B AVDD AVDD sg13_lv_pmos w=1u   l=0.13u         $ overrides the keeper, drives the logic input buffer
+XDBN  CMP   SETB   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
+XDBP  CMP_B SETB_B AVDD AVDD sg13_lv_pmos w=1u   l=0.13u         $ mirror of XDAP, equal loads on both sides
+XDAN  CMP_B SETA   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
+
+* keeper, holds CMP while the StrongARM resets
+XK1N  CMP_B CMP   VSS  VSS  sg13_lv_nmos w=0.15u l=0.5u          $ weak, long channel
+XK1P  CMP_B CMP   AVDD AVDD sg13_lv_pmos w=0.15u l=0.5u
+XK2N  CMP   CMP_B VSS  VSS  sg13_lv_nmos w=0.15u l=0.5u
+XK2P  CMP   CMP_B AVDD AVDD sg13_lv_pmos w=0.15u l=0.5u
+
+* ==============================================================================
+* Wire loads
+* ==============================================================================
+
+XW1   CLK1   VSS cparasitic c=0.5f
+XW2   CLK2   VSS cparasitic c=0.5f
+XW3   CLK3   VSS cparasitic c=0.5f
+XW4   CLKI   VSS cparasitic c=3f                                 $ runs to the tail and four reset devices
+XW5   TAIL   VSS cparasitic c=1f
+XW6   XA     VSS cparasitic c=1f
+XW7   XB     VSS cparasitic c=1f
+XW8   OA     VSS cparasitic c=1.5f
+XW9   OB     VSS cparasitic c=1.5f
+XW10  SETA   VSS cparasitic c=0.5f
+XW11  SETB   VSS cparasitic c=0.5f
+XW12  SETA_B VSS cparasitic c=0.5f
+XW13  SETB_B VSS cparasitic c=0.5f
+XW14  CMP_B  VSS cparasitic c=0.5f
+
+.ends nitsar_comparator
