@@ -8,17 +8,17 @@
 * Clock buffer
 * ==============================================================================
 
-* The long-channel second stage sets about 0.5 ns from CKC to CLKI at tt
-* (0.65 ns at slow_cold), so the comparator resets late and the DAC settles
-* in the low phase.
+* The long-channel second stage sets 0.45 ns from CKC to CLKI at tt
+* (0.6 ns at slow_cold) on both edges. The comparator therefore resets late
+* and the DAC settles in the low phase of the clock.
 XB1N  CLK1  CKC   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u         $ minimum, light load on the kit buffer
 XB1P  CLK1  CKC   AVDD AVDD sg13_lv_pmos w=0.6u  l=0.13u
-XB2N  CLK2  CLK1  VSS  VSS  sg13_lv_nmos w=0.3u  l=1.0u          $ delay stage, L sets the 0.5 ns
-XB2P  CLK2  CLK1  AVDD AVDD sg13_lv_pmos w=0.6u  l=1.0u
-XB3N  CLK3  CLK2  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u         $ restores a sharp edge
-XB3P  CLK3  CLK2  AVDD AVDD sg13_lv_pmos w=1u    l=0.13u
-XB4N  CLKI  CLK3  VSS  VSS  sg13_lv_nmos w=1.5u  l=0.13u         $ drives the tail and four reset gates
-XB4P  CLKI  CLK3  AVDD AVDD sg13_lv_pmos w=3u    l=0.13u
+XB2N  CLK2  CLK1  VSS  VSS  sg13_lv_nmos w=0.15u l=1.0u          $ delay stage, L sets the delay
+XB2P  CLK2  CLK1  AVDD AVDD sg13_lv_pmos w=0.6u  l=1.0u          $ four times the NMOS for equal edge delays
+XB3N  CLK3  CLK2  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u         $ restores a sharp edge
+XB3P  CLK3  CLK2  AVDD AVDD sg13_lv_pmos w=0.6u  l=0.13u
+XB4N  CLKI  CLK3  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u         $ drives the tail and four reset gates
+XB4P  CLKI  CLK3  AVDD AVDD sg13_lv_pmos w=2u    l=0.13u
 
 * ==============================================================================
 * StrongARM latch
@@ -26,8 +26,8 @@ XB4P  CLKI  CLK3  AVDD AVDD sg13_lv_pmos w=3u    l=0.13u
 
 * tail and input pair
 XM0   TAIL  CLKI  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u         $ weak tail keeps the pair near weak inversion for gain ahead of M3/M4
-XM1   XA    INP   TAIL VSS  sg13_lv_nmos w=18u   l=0.2u  ng=6    $ 3.6 um2 for offset; short L has the high Vth and gm/Id at 0.6 V, ss, -40 C
-XM2   XB    INN   TAIL VSS  sg13_lv_nmos w=18u   l=0.2u  ng=6    $ as XM1
+XM1   XA    INP   TAIL VSS  sg13_lv_nmos w=20u   l=0.2u  ng=6    $ 4 um2 for 10 mV offset at 3 sigma with the latch share, short L for high Vth and gm/Id
+XM2   XB    INN   TAIL VSS  sg13_lv_nmos w=20u   l=0.2u  ng=6    $ as XM1
 
 * cross-coupled pair
 XM3   OA    OB    XA   VSS  sg13_lv_nmos w=2u    l=0.5u          $ 1 um2, its offset enters divided by the first-phase gain of about 6
@@ -48,7 +48,7 @@ XM10  XB    CLKI  AVDD AVDD sg13_lv_pmos w=0.5u  l=0.13u
 * first inverters
 * Their threshold is skewed low so that the common-mode dip of OA and OB
 * during regeneration does not reach the latch as a decision on both sides.
-XI1N  SETA  OA    VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u         $ low threshold, about 0.4 AVDD
+XI1N  SETA  OA    VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u         $ low threshold, about 0.45 AVDD
 XI1P  SETA  OA    AVDD AVDD sg13_lv_pmos w=0.3u  l=0.13u
 XI2N  SETB  OB    VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u         $ as XI1N
 XI2P  SETB  OB    AVDD AVDD sg13_lv_pmos w=0.3u  l=0.13u

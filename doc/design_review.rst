@@ -11,7 +11,10 @@ Nitsar design review
 
 The plan was reviewed before design work by reviewers who read only the
 specification and the plan, and worked concrete cases through it. A second
-reading of the plan added case S1. Each finding is listed in the following
+reading of the plan added case S1. The switch pair departs from the plan's
+bootstrap (its gate falls to the boost capacitor's bottom plate, and the boost
+capacitor is 3.9 pF a side), so the change was reviewed again by simulation
+on copies of the schematic, which gave cases W1 to W5. Each finding is listed in the following
 table with its failing case, severity, the fix taken and what covers it.
 
 .. list-table::
@@ -97,3 +100,42 @@ table with its failing case, severity, the fix taken and what covers it.
        decisions.
      - Project row dac_settling (0.25 LSB, every corner). The model's use
        of the step errors stands in signoff/pending until the model lands.
+   * - W1
+     - The droop at fast_hot (0.81 mV) is mostly the gate's slow second fall
+       between 4.17 and 12.5 ns. At ff, 125 C, 1.08 V it is 0.976 mV, and two
+       of nine mismatch samples there reach 1.014 and 1.005 mV.
+     - serious
+     - Not fixed yet. One attempt with a hold pull-down of the gate cut the
+       droop to 0.09 mV at fast_hot but overstressed the pass device by up to
+       30 mV, and was not kept (doc/design_notes.rst, section 3).
+     - Row switch_droop at fast_hot holds. The ff, 1.08 V case is listed in
+       signoff/pending as switch_droop_crossing.
+   * - W2
+     - A supply dip across the sampling edge (tt, 1.2 to 1.0 V) leaves the
+       gate boosted for the whole hold, and a 10 us power-up ramp with
+       CK_SAMPLE low leaves both gates at 1.24 to 1.27 V before the first
+       track.
+     - minor
+     - Not fixed yet. Both are outside the supply range at the edge; the
+       levels and power benches ramp the supply in 20 ns.
+     - Listed in signoff/pending as switch_hold_latch.
+   * - W3
+     - The gate is still 0.65 V one ns after the edge at fast_hot, so a
+       full-scale input step 1 ns after the edge gives 2.3 mV of error
+       (0.31 mV at 2 ns).
+     - minor
+     - Not fixed yet. The droop bench steps its input 4.5 ns after the edge
+       and does not see it.
+     - Listed in signoff/pending as switch_aperture.
+   * - W4
+     - The kick capacitor sees 1.148 to 1.155 V at ff, 125 C, 1.08 V, over
+       vdd + 0.05 V.
+     - minor
+     - Not fixed yet.
+     - Listed in signoff/pending under crossings.
+   * - W5
+     - The boosted Vgs at a 1.0 V DC input is 0.9486 AVDD at ss with bcs
+       capacitors, 1.08 V, -40 C, and SFDR there is 68.5 dBc.
+     - minor
+     - Not fixed yet. SFDR still holds 62 dBc there.
+     - Listed in signoff/pending under crossings.
