@@ -65,9 +65,10 @@ following table, from the runs above.
 | comparator   | 12 s     | 2 min   |
 | dac_settling | 25 s     | 2 min   |
 
-The levels run is over its ceiling. Device evaluation of about 300 PSP
-transistors takes 86% of its time (14,000 Newton iterations for 150 ns, from
-ngspice's `rusage`), and the switch's bootstrap adds many small nodes. With
+The levels run is over its ceiling. In the first 150 ns of an earlier levels
+run, with simpler switch and comparator netlists, ngspice's `rusage` gave 86%
+of the time to device evaluation (14,000 Newton iterations), and the present
+bootstrap adds more devices and small nodes. With
 seven runs in parallel on 8 cores a whole `signoff run` still takes about a
 quarter of an hour.
 
