@@ -31,9 +31,11 @@ synthesis.
 2. Testbenches
 ==============
 
-**Levels run over its CPU ceiling.** A transient step of 50 ps capped the
-time step, and a run of 16 conversions took 6.7 CPU-minutes. The step is now
-0.2 ns, which is also the grid of the written table.
+**Levels run over its CPU ceiling.** A run of 16 conversions took 6.7
+CPU-minutes with simpler stand-in switch and comparator netlists, and 9.6 with
+the present blocks, against a ceiling of 6. A transient step of 0.2 ns in
+place of 50 ps changed it by less than 5%, because device evaluation, not the
+step limit, sets the time. It is still over the ceiling.
 
 **PWL source rejected.** A continuation line holding only the closing
 parenthesis was joined to the last number. The parenthesis now closes the

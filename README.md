@@ -27,34 +27,34 @@ cycles of the 120 MHz clock.
 
 ## 1. Results
 
-All figures below come from schematic runs (transistors, with estimated wire
-loads) of `signoff sim signoff/nitsar.toml BENCH --corner C`, run for this
-first cut. The switch is not drawn yet, so its rows, which the specification
-holds on the extracted switch, are met on the schematic only. The model, the
+All figures below come from one `signoff run signoff/nitsar.toml` of the
+first cut on a clean clone, which simulates the schematic (transistors, with
+estimated wire loads). The switch is not drawn yet, so its rows, which the
+specification holds on the extracted switch, are met on the schematic only. The model, the
 logic bench and the flow are not built, and their rows stand in
 signoff/pending. Results at each corner are given in the following table.
 
 | Row (bench)                          | Limit        | tt    | slow_cold | fast_hot | Source    |
 |--------------------------------------|--------------|-------|-----------|----------|-----------|
-| levels_error, LSB (levels)           | at most 2    | 0.51  | 0.43      | 0.45     | schematic |
-| levels_gain_error, % (levels)        | reported     | 2.40  | 2.27      | 2.45     | schematic |
+| levels_error, LSB (levels)           | at most 2    | 0.42  | 0.43      | 0.45     | schematic |
+| levels_mismatch, LSB, 4 samples at tt (levels) | at most 2 | 0.39 to 0.56 |  |  | schematic |
+| levels_gain_error, % (levels)        | reported     | 2.57  | 2.27      | 2.45     | schematic |
 | levels_offset, LSB (levels)          | reported     | 0.00  | 0.00      | 0.00     | schematic |
 | decisions in every conversion (levels) | exactly 9  | 9     | 9         | 9        | schematic |
 | switch_sfdr, dBc (switch_sfdr)       | at least 62  | 83.5  | 75.2      | 87.7     | schematic |
 | switch_droop, mV (switch_droop)      | at most 1, fast_hot | 0.93 | 1.39  | 0.81     | schematic |
 | comparator_delay, ns (comparator)    | at most 2    | 1.19  | 1.81      | 1.02     | schematic |
 | dac_settling, LSB (dac_settling)     | at most 0.25 | 0.014 | 0.024     | 0.010    | schematic |
-| analog_power, uW (power)             | at most 200  | 41.4  |           |          | schematic |
+| analog_power, uW (power)             | at most 200  | 40.9  |           |          | schematic |
 
-The levels_mismatch row (four fixed-seed mismatch samples at tt) is run by
-`signoff run` in CI, whose report gives its figures. The switch droop is only
-judged at fast_hot, and the slow_cold figure of 1.39 mV is shown because it
-is worse. The offset reads zero because the schematic without mismatch is
+The switch droop is only judged at fast_hot. Its tt and slow_cold figures come from `signoff sim
+signoff/nitsar.toml switch_droop --corner C` and are shown because they are
+worse. The offset reads zero because the schematic without mismatch is
 symmetric. At ff, 125 C and 1.08 V the droop is 0.976 mV, and it exceeds
 1 mV in some mismatch samples there, which stands in signoff/pending.
 
 The CPU time of one run of each bench on one core at tt is given in the
-following table, from the runs above.
+following table, from `signoff sim` runs of each bench at tt (`time`).
 
 | Bench        | CPU time | Ceiling |
 |--------------|----------|---------|
