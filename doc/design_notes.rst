@@ -103,6 +103,18 @@ doubled the CPU time of the levels and power benches and reset d_cosim
 ("This VVP simulation has already run"). Their control sections now end
 with ``quit``.
 
+**Hold pull-down of the boosted gate, first attempt.** The gate can't be
+pulled to VSS alone while the boost node is still at VIN + 0.95 AVDD, because
+the pass device would then see more than vdd + 0.05 V, so the whole boost
+cluster must come down together before the first decision at 4.17 ns. A
+pull-down whose source was released at track lifted the N gate before the
+kick, so that side never boosted. A wider pass pull-up beat the kick at track.
+A pull-down switched on by the kick saw 1.86 V at slow_cold. A separately
+driven source cut the droop to 0.085 mV at fast_hot and 0.35 mV at slow_cold,
+but the pass device still saw 1.40, 1.20 and 1.14 V against 1.37, 1.13 and
+1.13 V. None of these was kept. The delay line also makes RESET rise 3.4 ns
+after the edge at slow_cold, which is late for anything keyed from it.
+
 4. Comparator
 =============
 
@@ -138,15 +150,3 @@ and the levels rows still hold with these figures.
 
 Note that longer channels give a lower threshold in sg13_lv: 5u/0.54u drew
 about five times the current per unit W/L of 1u/0.13u at 0.6 V.
-
-**Hold pull-down of the boosted gate, first attempt.** The gate can't be
-pulled to VSS alone while the boost node is still at VIN + 0.95 AVDD, because
-the pass device would then see more than vdd + 0.05 V, so the whole boost
-cluster must come down together before the first decision at 4.17 ns. A
-pull-down whose source was released at track lifted the N gate before the
-kick, so that side never boosted. A wider pass pull-up beat the kick at track.
-A pull-down switched on by the kick saw 1.86 V at slow_cold. A separately
-driven source cut the droop to 0.085 mV at fast_hot and 0.35 mV at slow_cold,
-but the pass device still saw 1.40, 1.20 and 1.14 V against 1.37, 1.13 and
-1.13 V. None of these was kept. The delay line also makes RESET rise 3.4 ns
-after the edge at slow_cold, which is late for anything keyed from it.

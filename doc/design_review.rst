@@ -14,8 +14,9 @@ specification and the plan, and worked concrete cases through it. A second
 reading of the plan added case S1. The switch pair departs from the plan's
 bootstrap (its gate falls to the boost capacitor's bottom plate, and the boost
 capacitor is 3.9 pF a side), so the change was reviewed again by simulation
-on copies of the schematic, which gave cases W1 to W5. Each finding is listed in the following
-table with its failing case, severity, the fix taken and what covers it.
+on copies of the schematic, which gave cases W1 to W5. Each finding is listed
+in the following table with its failing case, severity, the fix taken and
+what covers it.
 
 .. list-table::
    :header-rows: 1
@@ -106,8 +107,8 @@ table with its failing case, severity, the fix taken and what covers it.
        of nine mismatch samples there reach 1.014 and 1.005 mV.
      - serious
      - Not fixed yet. One attempt with a hold pull-down of the gate cut the
-       droop to 0.09 mV at fast_hot but overstressed the pass device by up to
-       30 mV, and was not kept (doc/design_notes.rst, section 3).
+       droop to 0.09 mV at fast_hot but put 30 to 70 mV more than allowed
+       across the pass device, and was not kept (doc/design_notes.rst, section 3).
      - Row switch_droop at fast_hot holds. The ff, 1.08 V case is listed in
        signoff/pending as switch_droop_crossing.
    * - W2
@@ -116,8 +117,10 @@ table with its failing case, severity, the fix taken and what covers it.
        CK_SAMPLE low leaves both gates at 1.24 to 1.27 V before the first
        track.
      - minor
-     - Not fixed yet. Both are outside the supply range at the edge; the
-       levels and power benches ramp the supply in 20 ns.
+     - Not fixed yet. The dip leaves the supply range at the edge. After
+       the slow power-up the first sample at slow_cold is 2.0 mV off,
+       because the boost capacitor holds only 0.68 V. The levels and power
+       benches ramp the supply in 20 ns and do not see either case.
      - Listed in signoff/pending as switch_hold_latch.
    * - W3
      - The gate is still 0.65 V one ns after the edge at fast_hot, so a

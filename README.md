@@ -30,9 +30,9 @@ cycles of the 120 MHz clock.
 All figures below come from one `signoff run signoff/nitsar.toml` of the
 first cut on a clean clone, which simulates the schematic (transistors, with
 estimated wire loads). The switch is not drawn yet, so its rows, which the
-specification holds on the extracted switch, are met on the schematic only. The model, the
-logic bench and the flow are not built, and their rows stand in
-signoff/pending. Results at each corner are given in the following table.
+specification holds on the extracted switch, are met on the schematic only.
+The model, the logic bench and the flow are not built, and their rows stand
+in signoff/pending. Results at each corner are given in the following table.
 
 | Row (bench)                          | Limit        | tt    | slow_cold | fast_hot | Source    |
 |--------------------------------------|--------------|-------|-----------|----------|-----------|
@@ -47,9 +47,9 @@ signoff/pending. Results at each corner are given in the following table.
 | dac_settling, LSB (dac_settling)     | at most 0.25 | 0.014 | 0.024     | 0.010    | schematic |
 | analog_power, uW (power)             | at most 200  | 40.9  |           |          | schematic |
 
-The switch droop is only judged at fast_hot. Its tt and slow_cold figures come from `signoff sim
-signoff/nitsar.toml switch_droop --corner C` and are shown because they are
-worse. The offset reads zero because the schematic without mismatch is
+The switch droop is only judged at fast_hot. Its tt and slow_cold figures
+come from `signoff sim signoff/nitsar.toml switch_droop --corner C` and are
+shown because they are worse. The offset reads zero because the schematic without mismatch is
 symmetric. At ff, 125 C and 1.08 V the droop is 0.976 mV, and it exceeds
 1 mV in some mismatch samples there, which stands in signoff/pending.
 
@@ -68,9 +68,8 @@ following table, from `signoff sim` runs of each bench at tt (`time`).
 The levels run is over its ceiling. In the first 150 ns of an earlier levels
 run, with simpler switch and comparator netlists, ngspice's `rusage` gave 86%
 of the time to device evaluation (14,000 Newton iterations), and the present
-bootstrap adds more devices and small nodes. With
-seven runs in parallel on 8 cores a whole `signoff run` still takes about a
-quarter of an hour.
+bootstrap adds more devices and small nodes. With seven runs in parallel on
+8 cores a whole `signoff run` still takes about a quarter of an hour.
 
 ## 2. Ports
 
