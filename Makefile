@@ -2,18 +2,33 @@
 # Makefile    Build, convert at typical, and test Nitsar
 # ------------------------------------------------------------------------------
 
-PYTHON  ?= python3
-CONFIG  := signoff/nitsar.toml
-COSIM   := build/rtl/nitsar_cosim.vvp
-RTL     := rtl/nitsar_sar_core.sv
-BENCH   ?= levels
-CORNER  ?= tt
+PYTHON    ?= python3
+KLAYOUT   ?= klayout
+CONFIG    := signoff/nitsar.toml
+SWITCH    := signoff/nitsar_switch.toml
+COSIM     := build/rtl/nitsar_cosim.vvp
+RTL       := rtl/nitsar_sar_core.sv
+GDS       := build/layout/nitsar_switch.gds
+PACKAGES  := build/packages.stamp
+BENCH     ?= levels
+CORNER    ?= tt
 
-.PHONY: all build convert sim test pytest signoff lint clean
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: all build layout plots convert sim test pytest signoff lint crossings clean
 
 all: build convert
 
-build: $(COSIM) circuit/nitsar_dac.spice
+build: $(PACKAGES) $(COSIM) circuit/nitsar_dac.spice $(GDS)
+
+# ==============================================================================
+# Python packages
+# ==============================================================================
+
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install -q --no-cache-dir --root-user-action=ignore -r requirements.txt
+	mkdir -p $(dir $@)
+	touch $@
 
 # ==============================================================================
 # Logic for d_cosim
@@ -27,11 +42,21 @@ lint:
 	verilator --lint-only -Wall $(RTL)
 
 # ==============================================================================
-# Generated netlists
+# Generated netlists and layout
 # ==============================================================================
 
 circuit/nitsar_dac.spice: circuit/nitsar_dac.py
 	$(PYTHON) circuit/nitsar_dac.py $@
+
+layout: $(GDS)
+
+$(GDS): layout/nitsar_switch.py
+	mkdir -p $(dir $@)
+	$(KLAYOUT) -zz -r layout/nitsar_switch.py -rd output=$@
+
+# The committed PNG of the drawn pair is remade by hand, never by CI.
+plots: $(GDS) layout/plot_switch.py
+	$(KLAYOUT) -zz -r layout/plot_switch.py -rd gds=$(GDS) -rd png=doc/nitsar_switch_layout.png
 
 # ==============================================================================
 # Simulation
@@ -44,6 +69,32 @@ sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # ==============================================================================
+# Crossings, outside CI
+# ==============================================================================
+
+CROSSINGS         := slow_hot fast_cold fast_hot_low ss_bcs ff_wcs
+CROSSING_BENCHES  := switch_droop switch_sfdr comparator dac_settling crossing_levels
+AT_slow_hot       := --corner slow_cold --at temp=125
+AT_fast_cold      := --corner fast_hot --at temp=-40
+AT_fast_hot_low   := --corner fast_hot --at vdd=1.08
+AT_ss_bcs         := --corner ss_bcs
+AT_ff_wcs         := --corner ff_wcs
+
+# A missed row must not stop the other crossings, so each run's exit status
+# goes into the table beside its figures.
+build/crossings/%.csv: build
+	mkdir -p build/crossings
+	signoff sim tb/crossings.toml $(CROSSING_BENCHES) --samples 0 $(AT_$*) \
+		--out build/crossings/$* -j 2 > build/crossings/$*.log 2>&1; \
+		status=$$?; \
+		test -s build/crossings/$*/spec/values.csv || { echo "crossing $*: no values" >&2; exit 1; }; \
+		tail -n +2 build/crossings/$*/spec/values.csv | sed "s/^/$*,$$status,/" > $@
+
+crossings: $(foreach crossing,$(CROSSINGS),build/crossings/$(crossing).csv)
+	{ echo "crossing,exit,row,where,value,unit,netlist"; cat $^; } > build/crossings/crossings.csv
+	cat build/crossings/crossings.csv
+
+# ==============================================================================
 # Tests and sign-off
 # ==============================================================================
 
@@ -54,6 +105,7 @@ pytest: build
 
 signoff: build
 	signoff run $(CONFIG)
+	signoff run $(SWITCH)
 
 clean:
 	rm -rf build

@@ -25,13 +25,13 @@ XB4P  CLKI  CLK3  AVDD AVDD sg13_lv_pmos w=2u    l=0.13u
 * ==============================================================================
 
 * tail and input pair
-XM0   TAIL  CLKI  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u         $ weak tail keeps the pair near weak inversion for gain ahead of M3/M4
+XM0   TAIL  CLKI  VSS  VSS  sg13_lv_nmos w=1.5u  l=0.13u         $ weak tail keeps gain ahead of M3/M4, yet 1.8 ns at ss, 1.08 V, 125 C
 XM1   XA    INP   TAIL VSS  sg13_lv_nmos w=20u   l=0.2u  ng=6    $ 4 um2 for 10 mV offset at 3 sigma with the latch share, short L for high Vth and gm/Id
 XM2   XB    INN   TAIL VSS  sg13_lv_nmos w=20u   l=0.2u  ng=6    $ as XM1
 
 * cross-coupled pair
-XM3   OA    OB    XA   VSS  sg13_lv_nmos w=2u    l=0.5u          $ 1 um2, its offset enters divided by the first-phase gain of about 6
-XM4   OB    OA    XB   VSS  sg13_lv_nmos w=2u    l=0.5u          $ as XM3
+XM3   OA    OB    XA   VSS  sg13_lv_nmos w=1.6u  l=0.4u          $ 0.64 um2, its offset enters divided by the first-phase gain
+XM4   OB    OA    XB   VSS  sg13_lv_nmos w=1.6u  l=0.4u          $ as XM3
 XM5   OA    OB    AVDD AVDD sg13_lv_pmos w=2u    l=0.3u          $ strong enough to hold the common-mode dip above the inverter threshold at fast_hot
 XM6   OB    OA    AVDD AVDD sg13_lv_pmos w=2u    l=0.3u          $ as XM5
 
@@ -48,10 +48,10 @@ XM10  XB    CLKI  AVDD AVDD sg13_lv_pmos w=0.5u  l=0.13u
 * first inverters
 * Their threshold is skewed low so that the common-mode dip of OA and OB
 * during regeneration does not reach the latch as a decision on both sides.
-XI1N  SETA  OA    VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u         $ low threshold, about 0.45 AVDD
-XI1P  SETA  OA    AVDD AVDD sg13_lv_pmos w=0.3u  l=0.13u
-XI2N  SETB  OB    VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u         $ as XI1N
-XI2P  SETB  OB    AVDD AVDD sg13_lv_pmos w=0.3u  l=0.13u
+XI1N  SETA  OA    VSS  VSS  sg13_lv_nmos w=1u    l=0.13u         $ low threshold, about 0.45 AVDD, drives the second inverter fast
+XI1P  SETA  OA    AVDD AVDD sg13_lv_pmos w=0.5u  l=0.13u
+XI2N  SETB  OB    VSS  VSS  sg13_lv_nmos w=1u    l=0.13u         $ as XI1N
+XI2P  SETB  OB    AVDD AVDD sg13_lv_pmos w=0.5u  l=0.13u
 
 * second inverters
 XJ1N  SETA_B SETA VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u         $ minimum, drives one gate

@@ -6,8 +6,9 @@
 Nitsar design notes
 =====================
 
-Each failure met while building the first cut is kept here with its cause and
-fix. Figures come from schematic runs of ``signoff sim`` at the corner named.
+Each failure met while building Nitsar is kept here with its cause and fix.
+Figures come from runs of ``signoff sim`` at the corner named, on the
+schematic unless the note says that the switch pair was extracted.
 
 1. Logic and co-simulation
 ==========================
@@ -41,6 +42,20 @@ step limit, sets the time. It is still over the ceiling.
 parenthesis was joined to the last number. The parenthesis now closes the
 last line of points.
 
+**Partial conversion after reset.** With RST_N released at 130 ns, while
+CK_SAMPLE was low, the logic ran a partial conversion of five decisions and
+raised DONE. The whole-circuit benches release RST_N at 185 ns, while
+CK_SAMPLE is high, so the first sampling edge after release starts the first
+conversion, and every conversion after release is judged.
+
+**Kickback read as gain error.** The switch's kickback into the 50 ohm
+sources moves the inputs by up to 8.6 mV at the sampling edge, which read as
+0.66% of gain error. measure/levels.py reads the input 1 ns before the edge.
+
+**Power run ended with a conversion cut short.** The 420 ns power run held
+a third sampling edge with no DONE. It now stops at 397 ns and averages over
+195 to 395 ns, two whole periods.
+
 **dac_settling figures.** ngspice can't index a vector inside ``$&``, so each
 value is copied to a plain variable first. A vector first set inside a
 transient plot was lost at ``destroy all`` and is now defined before the
@@ -50,9 +65,11 @@ so the bench uses a step of 0.1 ns.
 3. Sampling switch
 ==================
 
-The first bootstrap, with the plan's cascoded pull-down of the boosted gate
-to VSS, could not hold the device-voltage rule of vdd + 0.05 V during the
-edges. The failures met on the way to the present topology follow.
+The first cut's bootstrap, with a cascoded pull-down of the boosted gate to
+VSS, could not hold a device-voltage rule of vdd + 0.05 V during the edges,
+and its gate was brought down in timed stages instead. The failures met on
+the way to that first cut come first, then those of the rebuilt pair, whose
+edge budget is 1.65 V.
 
 **Track never started.** The base floated negative when it was released
 before the kick. The reset is now released after the kick.
@@ -115,7 +132,87 @@ but the pass device still saw 1.40, 1.20 and 1.14 V against 1.37, 1.13 and
 1.13 V. None of these was kept. The delay line also makes RESET rise 3.4 ns
 after the edge at slow_cold, which is late for anything keyed from it.
 
-4. Comparator
+**First cut replaced.** The first cut's gate fell in two timed stages, to
+the base within 0.5 ns and then to VSS over 5 to 10 ns. The input then
+stepped while the main device was still in weak inversion, which gave 0.81
+mV of droop at fast_hot and 1.39 mV at slow_cold, and the same chain left
+the gate boosted after a supply dip. In a run of the switch_recovery bench
+on that switch, a 0.2 V AVDD dip across the edge gave a held value 503 LSB
+off at tt, and the first sample after a 10 us ramp was 0.63 LSB off at
+slow_cold. The gate drive was rebuilt with every state set by a clock level.
+The notes below are those of the rebuilt pair.
+
+**Cascode over budget in track.** With only the cascode and pull-down, the
+middle node floated up to about AVDD - Vt in track, so the cascode held
+VIN + Vt from drain to source, 1.49 V at slow_cold with the 1.1 V input
+against vdd + 0.05 V. A small PMOS (XMIDUP) now holds the middle node at
+AVDD in track.
+
+**Sampling instant moved with the input.** With the base tied to the input
+by a device gated from the boosted gate, the bottom-plate pull-down drew
+current from the 50 ohm source while the main device was still on, and the
+pass device stayed on because XFOLLOW beat XPASSUP. SFDR was 62.2 dBc at
+fast_hot. The base now connects to the input through a transmission gate on
+TRACK and HOLD, XFOLLOW is 0.5u and XPASSUP 2u (72.8 to 78.4 dBc on the
+schematic).
+
+**Track never started at slow_cold.** With a 2u/4u base connection the base
+and boost node rose before XPASSDN pulled the pass gate down, and the pass
+gate was coupled up to 1.3 V (SFDR 9 dBc). The base devices are 1u against a
+2u XPASSDN.
+
+**HOLD dipped below VSS before the edge.** The CK_SAMPLE edge coupled
+through a 2u/4u first inverter and took HOLD 30 mV below VSS, which left the
+bottom-plate devices 13 mV over vdd + 0.05 V with a 1.1 V input at 1.08 V.
+The first inverter is 0.5u/1u.
+
+**Base dipped too far at track start.** A 0.5u/1u base connection let the
+base fall to -0.3 V at fast_hot, 1.64 V across XBASEHI from drain to bulk.
+The NMOS half is 1u, and the base stays near -0.2 V.
+
+**Boost capacitor sized without the wiring.** A 38u by 38u capacitor was 25
+times the 79 fF schematic load at bcs, but the drawn pair adds about 29 fF
+of wiring to each boosted node, which gave a ratio of 0.958 at tt on the
+extracted pair. The capacitor is 45u by 45u, 25 times the drawn load of
+108 fF.
+
+**Droop read as not measured.** At slow_cold the droop is below 0.001 mV,
+which the sign-off takes for a figure without its unit prefix. The
+switch_droop bench lists droop_mv as printed as it is.
+
+4. Switch layout
+================
+
+**NBL.a at the well taps.** The kit's deck grows its own nBuLay inside an
+NWell wider than 3 um, and a 1 um square ntap1 met it at a corner narrower
+than 1 um. Each ntap1 is 1 um wide and as tall as the tallest device in its
+well.
+
+**pSD.b between PMOS devices.** Devices placed 0.6 um apart left 0.24 um
+between their pSD regions against 0.31 um. They are spaced 0.7 um apart.
+
+**Boosted well floating in LVS.** An ntap1 taller than 2 um pulls its
+Metal1 in from its ends, so the via pad at the tap's edge missed it. The pad
+now starts from the tap's own Metal1.
+
+**Metal2 and Via2 faults at the capacitor taps.** Each plate tap had its own
+Via2 stub beside the drain's, which broke M2.a, M2.d and V2.b. The taps now
+only lengthen their track.
+
+**Unequal coupling of TOPP to the inputs.** With the top-plate track beside
+the VINP track, TOPP saw 7.7 fF to VINP and 6.0 fF to VINN. The sampling
+sources now go down below the row and the top-plate track runs alone, which
+gives 2.21 and 2.12 fF.
+
+**Wiring on the boosted gate.** VGATE tracks beside the input and VSS
+tracks put 21 fF on VGATE_P. Wider spaces and the capacitors moved further
+apart brought it to 15.9 fF.
+
+**Cnt.b at the tie ring corners.** Abutting ptap1 strips placed contacts
+0.15 um apart across the joint. The side strips stop 0.4 um short and Metal1
+closes the ring.
+
+5. Comparator
 =============
 
 **Wrong decision at +1 mV.** A NAND latch straight on the StrongARM outputs
@@ -147,6 +244,18 @@ capacitance is then 17 fF in reset, which sets the DAC gain since the top
 plate floats, and 44 to 47 fF while deciding, over the 34 fF line. The
 comparator draws 16.4 to 17.2 uW at tt against its 15 uW line. The power row
 and the levels rows still hold with these figures.
+
+**Delay of 1.96 ns at ss, 1.08 V, 125 C**, 40 ps inside the specification's
+limit, against 1.81 ns at slow_cold. Of it, 0.72 ns is the clock buffer, 1.02
+ns the StrongARM up to the first inverters and 0.22 ns the set driver. A
+stronger cross pair of PMOS devices made it slower. The tail went from 1u to
+1.5u, the first inverters from 0.6u/0.3u to 1u/0.5u (same threshold) and the
+cross NMOS from 2u/0.5u to 1.6u/0.4u, which gives 1.72 ns there and 1.58 ns
+at slow_cold (``signoff sim signoff/nitsar.toml comparator``). The clock
+buffer was left as it is, because its delay is part of the settling budget.
+In a separate deck with ideal input sources, outside the project's benches,
+30 mismatch seeds at tt gave an offset sigma of 3.12 mV against 3.08 mV
+before the change (1 mV steps).
 
 Note that longer channels give a lower threshold in sg13_lv: 5u/0.54u drew
 about five times the current per unit W/L of 1u/0.13u at 0.6 V.

@@ -11,12 +11,11 @@ Nitsar design review
 
 The plan was reviewed before design work by reviewers who read only the
 specification and the plan, and worked concrete cases through it. A second
-reading of the plan added case S1. The switch pair departs from the plan's
-bootstrap (its gate falls to the boost capacitor's bottom plate, and the boost
-capacitor is 3.9 pF a side), so the change was reviewed again by simulation
-on copies of the schematic, which gave cases W1 to W5. Each finding is listed
-in the following table with its failing case, severity, the fix taken and
-what covers it.
+reading of the plan added case S1. The first cut's switch pair departed from
+the plan's bootstrap, and that change was reviewed by simulation on copies of
+the schematic, which gave cases W1 to W5. Each finding is listed in the
+following table with its failing case, severity, the fix taken and what
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -68,14 +67,16 @@ what covers it.
      - serious
      - The boost cap_cmim is at least 20 times the boosted-node capacitance
        at its bcs value.
-     - switch_sfdr bench prints vgs_boost_v; row switch_sfdr at slow_cold.
-       The crossing run (ss with bcs capacitors) is not run yet.
+     - Project row switch_vgs_boost (at least 0.95 AVDD, every corner, on
+       the extracted pair); row switch_sfdr at slow_cold; the ss_bcs case of
+       ``make crossings`` (doc/crossings.rst).
    * - R6
      - The boosted node reaches 2.09 V, above vdd + 0.05 V on the pull-down.
      - minor
      - The pull-down is cascoded with its gate on AVDD. Only gate-to-bulk
        and drain-to-bulk on the boosted nodes are excepted.
-     - switch_sfdr bench prints terminal_margin_mv.
+     - Superseded by V1 and V3: project rows switch_edge_stress and
+       switch_settled_margin.
    * - R7
      - DONE defined by a change of DOUT stays low for a repeated code.
      - minor
@@ -106,39 +107,208 @@ what covers it.
        between 4.17 and 12.5 ns. At ff, 125 C, 1.08 V it is 0.976 mV, and two
        of nine mismatch samples there reach 1.014 and 1.005 mV.
      - serious
-     - Not fixed yet. One attempt with a hold pull-down of the gate cut the
-       droop to 0.09 mV at fast_hot but put 30 to 70 mV more than allowed
-       across the pass device, and was not kept (doc/design_notes.rst, section 3).
-     - Row switch_droop at fast_hot holds. The ff, 1.08 V case is listed in
-       signoff/pending as switch_droop_crossing.
+     - The gate drive was rebuilt (section 2, P1). The gate falls in one
+       step, below 50 mV within 1.15 ns at every corner and crossing of the
+       extracted pair.
+     - Rows switch_droop, switch_droop_every_corner, switch_droop_mismatch
+       (eight samples at fast_hot) and switch_gate_fall; the fast_hot_low
+       case of ``make crossings``.
    * - W2
-     - A supply dip across the sampling edge (tt, 1.2 to 1.0 V) leaves the
-       gate boosted for the whole hold, and a 10 us power-up ramp with
-       CK_SAMPLE low leaves both gates at 1.24 to 1.27 V before the first
-       track.
+     - A supply dip across the sampling edge leaves the gate boosted for the
+       whole hold, and a 10 us power-up ramp with CK_SAMPLE low leaves the
+       first sample 2.0 mV off at slow_cold.
      - minor
-     - Not fixed yet. The dip leaves the supply range at the edge. After
-       the slow power-up the first sample at slow_cold is 2.0 mV off,
-       because the boost capacitor holds only 0.68 V. The levels and power
-       benches ramp the supply in 20 ns and do not see either case.
-     - Listed in signoff/pending as switch_hold_latch.
+     - Every state of the rebuilt pair is set by a clock level (P1, P5).
+     - Project row switch_recovery at every corner.
    * - W3
      - The gate is still 0.65 V one ns after the edge at fast_hot, so a
-       full-scale input step 1 ns after the edge gives 2.3 mV of error
-       (0.31 mV at 2 ns).
+       full-scale input step 1 ns after the edge gives 2.3 mV of error.
      - minor
-     - Not fixed yet. The droop bench steps its input 4.5 ns after the edge
-       and does not see it.
-     - Listed in signoff/pending as switch_aperture.
+     - The rebuilt gate falls below 50 mV within 0.57 ns at fast_hot
+       (extracted).
+     - Row switch_gate_fall.
    * - W4
      - The kick capacitor sees 1.148 to 1.155 V at ff, 125 C, 1.08 V, over
        vdd + 0.05 V.
      - minor
-     - Not fixed yet.
-     - Listed in signoff/pending under crossings.
+     - The rebuilt pair has no kick capacitor.
+     - Rows switch_settled_margin and switch_sfdr_settled_margin; the
+       fast_hot_low case of ``make crossings``.
    * - W5
      - The boosted Vgs at a 1.0 V DC input is 0.9486 AVDD at ss with bcs
-       capacitors, 1.08 V, -40 C, and SFDR there is 68.5 dBc.
+       capacitors, 1.08 V, -40 C.
      - minor
-     - Not fixed yet. SFDR still holds 62 dBc there.
-     - Listed in signoff/pending under crossings.
+     - The boost capacitor is sized at 25 times the drawn boosted-node load
+       at bcs (V4, B4), which gives 0.965 AVDD there on the extracted pair.
+     - Row switch_vgs_boost; the ss_bcs case of ``make crossings``.
+
+2. Rebuilt switch pair
+======================
+
+After the first cut, the gate drive was changed to the plan's cascoded,
+level-driven pull-down with a device-voltage budget of 1.65 V during the
+edges and vdd + 0.05 V in the settled states. A reviewer who read only the
+specification, the changed plan and the first-cut switch worked cases V1 to
+V5 through it by hand. Repairs P1 to P8 come from reading the first cut's
+netlists and waveforms and from runs of its benches outside the three
+corners. Figures in this section are from the extracted switch pair with the
+other blocks as schematics, from ``signoff sim`` at the corner named and from
+``make crossings``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A fast cascoded pull-down puts about 2 V across its own cascode at
+       fast_hot, because the middle node falls within tens of picoseconds
+       while the gate has moved a few tenths of a volt.
+     - serious
+     - Narrow pull-down (1u) under a wide cascode (8u). The bottom plate is
+       pulled down from the same level, so the pass device brings the gate
+       down with the boost cluster. A PMOS holds the middle node at AVDD in
+       track. Worst edge stress 1.42 V at fast_hot.
+     - Rows switch_edge_stress and switch_sfdr_edge_stress at every corner,
+       with the 1.1 V / 0.1 V over-range phase of switch_droop.
+   * - V2
+     - A recovery row compared with the input would fail a healthy switch
+       on its charge injection and pass a stuck one.
+     - serious
+     - The switch_recovery bench compares the first held value after the
+       dip and after the ramp with an undisturbed sample of the same input
+       later in the same run.
+     - Row switch_recovery (0.25 LSB, every corner), 0.14 LSB at fast_hot.
+   * - V3
+     - The terminal check took one peak over the whole run, and no row held
+       it.
+     - minor
+     - measure/terminals.py prints the worst pair within 3 ns after each
+       CK_SAMPLE edge and the margin of the worst elsewhere against
+       vdd + 0.05 V.
+     - Rows switch_edge_stress, switch_settled_margin,
+       switch_sfdr_edge_stress and switch_sfdr_settled_margin.
+   * - V4
+     - Twenty times the load gives 0.952 AVDD and leaves no room for other
+       losses.
+     - minor
+     - The boost capacitor is 45u by 45u, 25 times the drawn load of about
+       108 fF at bcs.
+     - Row switch_vgs_boost at every corner, extracted.
+   * - V5
+     - The CPU table assumed a speed-up that the first cut's data ruled out.
+     - minor
+     - The levels ceiling is the measured 10 CPU-minutes, and the extracted
+       switch may raise it by a tenth at most.
+     - CPU table in the README, from ``signoff sim`` runs at tt.
+   * - P1
+     - The first cut's gate fell in two timed stages, so the input stepped
+       while the main device was in weak inversion (1.39 mV of droop at
+       slow_cold), a dip left the gate boosted, and the first sample after
+       power-up had 0.69 to 0.74 AVDD of drive.
+     - serious
+     - Gate drive rebuilt with every state set by a clock level: cascoded
+       pull-down and bottom-plate pull-down on HOLD, the pass device held
+       off by TRACK, the base connected to the input by a transmission gate
+       on TRACK and HOLD.
+     - Rows switch_droop, switch_droop_every_corner, switch_gate_fall,
+       switch_vgs_boost and switch_recovery.
+   * - P2
+     - The levels bench dropped the conversion before its 16 levels, the
+       first after reset release, so a start-up that was not ready could
+       not show.
+     - serious
+     - Every sampling edge after reset release must give exactly one
+       conversion ending in DONE, and every one is judged. The first level
+       is the first conversion.
+     - levels, power and overrange benches (decisions and code rows); tests
+       in tests/test_levels.py.
+   * - P3
+     - The comparator resolved 2 mV in 1.96 ns at ss, 1.08 V, 125 C, 40 ps
+       inside its limit.
+     - minor
+     - Tail 1.5u, first inverters 1u/0.5u, cross NMOS 1.6u/0.4u: 1.72 ns
+       there.
+     - Project row comparator_delay_target (1.8 ns, every corner); the
+       slow_hot case of ``make crossings``.
+   * - P4
+     - Device voltages were printed but held by nothing, and no bench drove
+       an input beyond full scale.
+     - minor
+     - Same fix as V3, with an over-range phase in switch_droop and the
+       overrange bench.
+     - Rows of V3; rows overrange_high and overrange_low (codes 511 and 0 at
+       +1.0 and -1.0 V).
+   * - P5
+     - No bench disturbed the supply.
+     - minor
+     - Same fix as V2.
+     - Row switch_recovery.
+   * - P6
+     - The pending list promised own scripts for LU.b and the wide-metal
+       spacing rules, which the sign-off's DRC deck already holds.
+     - minor
+     - The row own_rule_checks stays in signoff/pending as a departure with
+       that plain reason.
+     - CI prints signoff/pending.
+   * - P7
+     - ``make`` on a fresh machine did not install the Python packages.
+     - minor
+     - ``make`` installs requirements.txt first.
+     - .ci/run on a clean clone.
+   * - P8
+     - The CPU time of every bench was not recorded again after the change.
+     - minor
+     - Same fix as V5.
+     - CPU table in the README.
+
+3. Review of the rebuilt pair
+=============================
+
+A reviewer who had no part in the rebuilt pair read the specification, the
+plan and its netlist, and worked cases through it by simulation of the
+schematic, with private decks where no bench covered the case. Its findings
+are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Power-up with CK_SAMPLE high: the boost capacitor charges only in
+       hold, so the first sample after the ramp is 187 LSB off at slow_cold.
+     - minor
+     - No circuit change. The conditions of use in the README require at
+       least one whole CK_SAMPLE period with AVDD in range before RST_N is
+       released, which the whole-circuit benches keep.
+     - Not covered by a row. The logic's reset repair comes with the logic
+       bench (logic_reset in signoff/pending).
+   * - B2
+     - CK_SAMPLE held high at 125 C: the boosted gate leaks away, and after
+       about 100 us the P switch stops tracking a 1.1 V input.
+     - minor
+     - No circuit change. CK_SAMPLE is a 10 MHz clock of 25% duty, and the
+       README states a high time of at most 10 us (0.14 LSB of error there).
+     - Not covered by a row.
+   * - B3
+     - Droop below 0.001 mV at slow_cold reads as a figure without its
+       unit prefix, so the droop rows would fail there.
+     - serious
+     - The switch_droop bench lists droop_mv in as_printed.
+     - Row switch_droop_every_corner at slow_cold.
+   * - B4
+     - The boost margin was set without wiring. 15 fF on each gate takes
+       the ratio at ss with bcs capacitors from 0.965 to 0.952 AVDD.
+     - minor
+     - The boost capacitor went from 38u to 45u a side for the drawn load.
+     - Row switch_vgs_boost on the extracted pair; the ss_bcs case of
+       ``make crossings`` (0.965 AVDD).

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# levels.py    Codes, best-fit line and decisions of the levels run
+# levels.py    Codes, best-fit line and decisions of a converter run
 # ------------------------------------------------------------------------------
 """Read a whole-circuit run and print its conversion figures."""
 
@@ -16,6 +16,7 @@ FULL_SCALE = 1.6
 BITS = 9
 LSB = FULL_SCALE / 2**BITS
 MID_CODE = 2 ** (BITS - 1) - 0.5
+INPUT_LEAD = 1e-9
 
 
 def best_fit(inputs, codes):
@@ -35,27 +36,56 @@ def best_fit(inputs, codes):
     }
 
 
+def reset_release(table, vdd):
+    """Time at which RST_N last rises; it must stay high to the end of the run."""
+    time, reset = column(table, "time"), column(table, "v(rst_n)")
+    rises = crossings(time, reset, vdd / 2, "rise")
+    if not len(rises):
+        raise MeasureError("RST_N never rises")
+    if reset[-1] < vdd / 2:
+        raise MeasureError("RST_N is low at the end of the run")
+    return rises[-1]
+
+
 def conversions(table, vdd):
-    """One entry per conversion that ends in a DONE pulse: input, code and decisions."""
+    """Input, code and decisions of every sampling edge after reset release.
+
+    Each sampling edge must be followed by exactly one DONE pulse, which rises
+    before the next edge and falls before the run ends. A DONE after reset
+    release that no such edge explains is extra and fails.
+    """
     time = column(table, "time")
     half = vdd / 2
+    released = reset_release(table, vdd)
     samples = crossings(time, column(table, "v(ck_sample)"), half, "fall")
+    samples = samples[samples > released]
     done = crossings(time, column(table, "v(done)"), half, "rise")
+    done = done[done > released]
     done_end = crossings(time, column(table, "v(done)"), half, "fall")
     clock = crossings(time, column(table, "v(xdut.ckc)"), half, "rise")
     difference = column(table, "v(vinp)") - column(table, "v(vinn)")
+
+    if not len(samples):
+        raise MeasureError("no sampling edge after reset release")
+    early = done[done < samples[0]]
+    if len(early):
+        raise MeasureError(f"DONE at {early[0] * 1e9:.1f} ns, after reset release and before the first sampling edge")
+
     found = []
-    for rise in done:
-        earlier = samples[samples < rise]
+    bounds = np.append(samples[1:], np.inf)
+    for number, (sampled, bound) in enumerate(zip(samples, bounds), start=1):
+        ends = done[(done > sampled) & (done < bound)]
+        if len(ends) != 1:
+            raise MeasureError(f"conversion {number}, sampled at {sampled * 1e9:.1f} ns, ends in {len(ends)} DONE pulses")
+        rise = ends[0]
         later = done_end[done_end > rise]
-        if not len(earlier) or not len(later):
-            continue
-        sampled = earlier[-1]
+        if not len(later):
+            raise MeasureError(f"DONE of conversion {number} does not fall before the run ends")
         read = (rise + later[0]) / 2
         bits = [value_at(time, column(table, f"v(dout{bit})"), read) > half for bit in range(BITS)]
         found.append({
             "sampled_ns": sampled * 1e9,
-            "input_v": float(value_at(time, difference, sampled)),
+            "input_v": float(value_at(time, difference, sampled - INPUT_LEAD)),
             "code": sum(int(bit) << index for index, bit in enumerate(bits)),
             "decisions": int(np.count_nonzero((clock > sampled) & (clock < rise))),
         })
@@ -64,17 +94,15 @@ def conversions(table, vdd):
 
 def report(table, vdd, levels, fit=True):
     every = conversions(table, vdd)
-    if len(every) < levels + 1:
-        raise MeasureError(f"{len(every)} conversions ended in DONE; {levels} levels and one before them are needed")
-    judged = every[-levels - 1:]
-    measured = judged[1:]
+    if len(every) != levels:
+        raise MeasureError(f"{len(every)} conversions after reset release, {levels} expected")
     figures = {}
     if fit:
-        figures = best_fit([one["input_v"] for one in measured], [one["code"] for one in measured])
-    decisions = [one["decisions"] for one in judged]
+        figures = best_fit([one["input_v"] for one in every], [one["code"] for one in every])
+    decisions = [one["decisions"] for one in every]
     figures["decisions_min"] = min(decisions)
     figures["decisions_max"] = max(decisions)
-    for index, one in enumerate(measured, start=1):
+    for index, one in enumerate(every, start=1):
         figures[f"code_{index:02d}"] = one["code"]
     return figures
 
@@ -82,7 +110,7 @@ def report(table, vdd, levels, fit=True):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", help="wrdata table of the run")
-    parser.add_argument("--levels", type=int, default=16)
+    parser.add_argument("--levels", type=int, default=16, help="conversions after reset release")
     parser.add_argument("--vdd", type=float, default=None, help="supply, default $SIGNOFF_VDD")
     parser.add_argument("--no-fit", action="store_true", help="codes and decisions only")
     arguments = parser.parse_args(argv)

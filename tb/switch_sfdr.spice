@@ -42,7 +42,7 @@ XSWITCH vinp vinn topp topn ck_sample avdd 0 nitsar_switch
 * to the hold state for the operating point only.
 .ic v(topp)=0.6 v(topn)=0.6
 .nodeset v(xswitch.vgate_p)=0 v(xswitch.vgate_n)=0 v(xswitch.base_p)=0 v(xswitch.base_n)=0
-+ v(xswitch.boost_p)=1.1 v(xswitch.boost_n)=1.1 v(xswitch.pass_p)=1.1 v(xswitch.pass_n)=1.1
++ v(xswitch.mid_p)=0 v(xswitch.mid_n)=0
 
 * bottom plates in the sampling state: L0 and A halves at VREF, B halves at VSS
 XDACP topp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 0 nitsar_dac
@@ -58,15 +58,9 @@ XDRVN 0 0 dvdd 0 dvdd 0 dvdd 0 dvdd 0 dvdd 0 dvdd 0 dvdd
 
 .control
 save v(topp) v(topn) v(vinp) v(vinn) v(ck_sample) v(avdd) v(avdd_source) i(VAVDD)
-+ v(xswitch.base_n) v(xswitch.base_p) v(xswitch.boost_n) v(xswitch.boost_p)
-+ v(xswitch.charge_n) v(xswitch.charge_p) v(xswitch.clamp) v(xswitch.clamp_b)
-+ v(xswitch.clamp_m) v(xswitch.comp) v(xswitch.connect) v(xswitch.connect_b)
-+ v(xswitch.connect_m) v(xswitch.delay1) v(xswitch.delay2) v(xswitch.delay3)
-+ v(xswitch.delay4) v(xswitch.delay5) v(xswitch.hold_early) v(xswitch.kick)
-+ v(xswitch.kick_b) v(xswitch.kick_r) v(xswitch.kick_s) v(xswitch.late)
-+ v(xswitch.late_m) v(xswitch.pass_n) v(xswitch.pass_p) v(xswitch.reset)
-+ v(xswitch.reset_b) v(xswitch.reset_m) v(xswitch.track) v(xswitch.vgate_n)
-+ v(xswitch.vgate_p)
++ v(xswitch.hold) v(xswitch.track)
++ v(xswitch.vgate_p) v(xswitch.boost_p) v(xswitch.base_p) v(xswitch.pass_p) v(xswitch.mid_p)
++ v(xswitch.vgate_n) v(xswitch.boost_n) v(xswitch.base_n) v(xswitch.pass_n) v(xswitch.mid_n)
 tran 0.5n 6466n
 
 * held values, 20 ns after each falling edge, once the gate is fully down
@@ -91,7 +85,9 @@ dowhile k < 64
   end
   let k = k + 1
 end
+let vgs_boost_ratio = vgs_boost_v / v(avdd_source)[0]
 echo "vgs_boost_v = $&vgs_boost_v"
+echo "vgs_boost_ratio = $&vgs_boost_ratio"
 echo "vgs_input_v = $&highest_input"
 
 * switch pair power over 62 whole periods
@@ -104,15 +100,9 @@ echo "power_uw = $&power_uw"
 set wr_vecnames
 set wr_singlescale
 wrdata terminals.txt v(vinp) v(vinn) v(topp) v(topn) v(ck_sample) v(avdd)
-+ v(xswitch.base_n) v(xswitch.base_p) v(xswitch.boost_n) v(xswitch.boost_p)
-+ v(xswitch.charge_n) v(xswitch.charge_p) v(xswitch.clamp) v(xswitch.clamp_b)
-+ v(xswitch.clamp_m) v(xswitch.comp) v(xswitch.connect) v(xswitch.connect_b)
-+ v(xswitch.connect_m) v(xswitch.delay1) v(xswitch.delay2) v(xswitch.delay3)
-+ v(xswitch.delay4) v(xswitch.delay5) v(xswitch.hold_early) v(xswitch.kick)
-+ v(xswitch.kick_b) v(xswitch.kick_r) v(xswitch.kick_s) v(xswitch.late)
-+ v(xswitch.late_m) v(xswitch.pass_n) v(xswitch.pass_p) v(xswitch.reset)
-+ v(xswitch.reset_b) v(xswitch.reset_m) v(xswitch.track) v(xswitch.vgate_n)
-+ v(xswitch.vgate_p)
++ v(xswitch.hold) v(xswitch.track)
++ v(xswitch.vgate_p) v(xswitch.boost_p) v(xswitch.base_p) v(xswitch.pass_p) v(xswitch.mid_p)
++ v(xswitch.vgate_n) v(xswitch.boost_n) v(xswitch.base_n) v(xswitch.pass_n) v(xswitch.mid_n)
 
 setplot new
 let time = tran1.times

@@ -67,36 +67,141 @@ def test_crossings_tell_rise_from_fall():
 # Whole run
 # ==============================================================================
 
-def synthetic_run(path, code, input_v, vdd=1.2, pulses=9):
-    """One conversion: sample at 100 ns, CKC pulses, DONE at 179 ns with the code."""
-    time = np.arange(0, 200e-9, 0.1e-9)
-    ck_sample = np.where((time < 100e-9) | (time > 175e-9), vdd, 0.0)
+VDD = 1.2
+PERIOD = 8.333e-9
+
+
+def synthetic_run(path, conversions, release=85e-9, end=None, extra_done=(), dropped_done=(), columns=None, kick=0.0):
+    """A run with CK_SAMPLE falling every 100 ns from 100 ns and RST_N rising at `release`.
+
+    Each conversion is (code, input in volts, CKC pulses), sampled at 100 ns times its
+    number, with DONE from 79.17 to 87.5 ns after its sampling edge. Numbers in
+    dropped_done lose their DONE, and extra_done adds pulses at the given times.
+    VINP drops by `kick` for 1 ns from each sampling edge.
+    """
+    end = end or (len(conversions) * 100e-9 + 95e-9)
+    time = np.arange(0, end, 0.1e-9)
+    ck_sample = np.where(np.mod(time, 100e-9) >= 75e-9, VDD, 0.0)
+    rst_n = np.where(time >= release, VDD, 0.0)
     ckc = np.zeros_like(time)
-    for k in range(pulses):
-        start = 104.17e-9 + k * 8.333e-9
-        ckc[(time >= start) & (time < start + 4e-9)] = vdd
-    done = np.where((time >= 179.2e-9) & (time < 187.5e-9), vdd, 0.0)
-    columns = {"time": time, "v(vinp)": 0.6 + input_v / 2 + 0 * time, "v(vinn)": 0.6 - input_v / 2 + 0 * time,
-               "v(ck_sample)": ck_sample, "v(done)": done, "v(xdut.ckc)": ckc}
-    for bit in range(9):
-        columns[f"v(dout{bit})"] = np.where(time >= 179e-9, vdd * ((code >> bit) & 1), 0.0)
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
+    done = np.zeros_like(time)
+    vinp = np.full_like(time, 0.6)
+    vinn = np.full_like(time, 0.6)
+    dout = np.zeros((9, len(time)))
+    for number, (code, input_v, pulses) in enumerate(conversions, start=1):
+        sampled = number * 100e-9
+        track = (time >= sampled - 25e-9) & (time < sampled + 75e-9)
+        vinp[track] = 0.6 + input_v / 2
+        vinn[track] = 0.6 - input_v / 2
+        vinp[(time >= sampled) & (time < sampled + 1e-9)] -= kick
+        for k in range(pulses):
+            start = sampled + 4.17e-9 + k * PERIOD
+            ckc[(time >= start) & (time < start + PERIOD / 2)] = VDD
+        ready = sampled + 79.17e-9
+        if number not in dropped_done:
+            done[(time >= ready) & (time < ready + PERIOD)] = VDD
+        for bit in range(9):
+            dout[bit, time >= ready] = VDD * ((code >> bit) & 1)
+    for start in extra_done:
+        done[(time >= start) & (time < start + PERIOD)] = VDD
+    table = {"time": time, "v(vinp)": vinp, "v(vinn)": vinn, "v(ck_sample)": ck_sample, "v(rst_n)": rst_n,
+             "v(done)": done, "v(xdut.ckc)": ckc}
+    table |= {f"v(dout{bit})": dout[bit] for bit in range(9)}
+    names = columns or list(table)
+    rows = np.column_stack([table[name] for name in names])
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows) + "\n")
     return path
 
 
-def test_conversion_reads_code_input_and_decisions(tmp_path):
-    table = read_table(synthetic_run(tmp_path / "run.txt", 0b101100110, -0.3))
-    (only,) = levels.conversions(table, 1.2)
-    assert only["code"] == 0b101100110
-    assert only["input_v"] == pytest.approx(-0.3)
-    assert only["decisions"] == 9
+def run_main(path, *extra):
+    return levels.main([str(path), "--vdd", str(VDD), "--no-fit", *extra])
+
+
+def printed(output):
+    return dict(line.split(" = ") for line in output.splitlines())
+
+
+def test_conversions_read_code_input_and_decisions(tmp_path):
+    path = synthetic_run(tmp_path / "run.txt", [(0b101100110, -0.3, 9), (0b010011001, 0.5, 9)])
+    first, second = levels.conversions(read_table(path), VDD)
+    assert (first["code"], second["code"]) == (0b101100110, 0b010011001)
+    assert first["input_v"] == pytest.approx(-0.3)
+    assert second["input_v"] == pytest.approx(0.5)
+    assert first["sampled_ns"] == pytest.approx(100, abs=0.1)
+    assert (first["decisions"], second["decisions"]) == (9, 9)
+
+
+def test_input_is_read_clear_of_the_kick_at_the_edge(tmp_path):
+    path = synthetic_run(tmp_path / "run.txt", [(300, 0.25, 9)], kick=0.03)
+    (only,) = levels.conversions(read_table(path), VDD)
+    assert only["input_v"] == pytest.approx(0.25, abs=1e-6)
 
 
 def test_short_conversion_counts_its_decisions(tmp_path):
-    table = read_table(synthetic_run(tmp_path / "run.txt", 5, 0.1, pulses=8))
-    assert levels.conversions(table, 1.2)[0]["decisions"] == 8
+    path = synthetic_run(tmp_path / "run.txt", [(5, 0.1, 9), (6, 0.1, 8)])
+    assert [one["decisions"] for one in levels.conversions(read_table(path), VDD)] == [9, 8]
+
+
+def test_right_count_passes_and_prints_every_code(tmp_path, capsys):
+    path = synthetic_run(tmp_path / "run.txt", [(511, 1.0, 9), (0, -1.0, 9)])
+    assert run_main(path, "--levels", "2") == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures == {"decisions_min": "9", "decisions_max": "9", "code_01": "511", "code_02": "0"}
+
+
+def test_fit_takes_every_conversion(tmp_path, capsys):
+    inputs = np.linspace(-0.76, 0.76, 4)
+    codes = quantise(inputs).astype(int)
+    path = synthetic_run(tmp_path / "run.txt", [(int(code), float(value), 9) for code, value in zip(codes, inputs)])
+    assert levels.main([str(path), "--vdd", str(VDD), "--levels", "4"]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert float(figures["max_error_lsb"]) < 0.6
+    assert int(figures["code_01"]) == codes[0]
+
+
+@pytest.mark.parametrize("count", ["1", "3"])
+def test_wrong_count_fails(tmp_path, count):
+    path = synthetic_run(tmp_path / "run.txt", [(7, 0.0, 9), (8, 0.0, 9)])
+    assert run_main(path, "--levels", count) == 1
+
+
+def test_first_conversion_without_done_fails(tmp_path):
+    path = synthetic_run(tmp_path / "run.txt", [(7, 0.0, 9), (8, 0.0, 9), (9, 0.0, 9)], dropped_done={1})
+    assert run_main(path, "--levels", "3") == 1
+    assert run_main(path, "--levels", "2") == 1
+
+
+def test_extra_done_fails(tmp_path):
+    path = synthetic_run(tmp_path / "run.txt", [(7, 0.0, 9), (8, 0.0, 9)], extra_done=[240e-9])
+    assert run_main(path, "--levels", "2") == 1
+
+
+def test_done_before_the_first_sampling_edge_fails(tmp_path):
+    # RST_N released in the hold phase, and DONE ends the partial conversion
+    path = synthetic_run(tmp_path / "run.txt", [(7, 0.0, 9), (8, 0.0, 9)], release=130e-9, extra_done=[179.17e-9])
+    assert run_main(path, "--levels", "1") == 1
+
+
+def test_edge_before_reset_release_is_not_judged(tmp_path, capsys):
+    path = synthetic_run(tmp_path / "run.txt", [(7, 0.0, 9), (8, 0.0, 9)], release=185e-9, dropped_done={1})
+    assert run_main(path, "--levels", "1") == 0
+    assert printed(capsys.readouterr().out)["code_01"] == "8"
+
+
+def test_done_cut_by_the_end_of_the_run_fails(tmp_path):
+    path = synthetic_run(tmp_path / "run.txt", [(7, 0.0, 9), (8, 0.0, 9)], end=283e-9)
+    assert run_main(path, "--levels", "2") == 1
+
+
+def test_reset_never_released_fails(tmp_path):
+    path = synthetic_run(tmp_path / "run.txt", [(7, 0.0, 9)], release=1.0)
+    assert run_main(path, "--levels", "1") == 1
+
+
+def test_missing_reset_column_fails(tmp_path):
+    names = ["time", "v(vinp)", "v(vinn)", "v(ck_sample)", "v(done)", "v(xdut.ckc)"] + [f"v(dout{bit})" for bit in range(9)]
+    path = synthetic_run(tmp_path / "run.txt", [(7, 0.0, 9)], columns=names)
+    assert run_main(path, "--levels", "1") == 1
 
 
 def test_missing_table_fails(tmp_path):
@@ -106,8 +211,4 @@ def test_missing_table_fails(tmp_path):
 def test_garbled_table_fails():
     with pytest.raises(MeasureError):
         read_table(CASES / "garbled_table.txt")
-
-
-def test_too_few_conversions_fail(tmp_path):
-    path = synthetic_run(tmp_path / "run.txt", 7, 0.0)
-    assert levels.main([str(path), "--vdd", "1.2", "--levels", "16"]) == 1
+    assert levels.main([str(CASES / "garbled_table.txt"), "--vdd", "1.2"]) == 1
