@@ -9,13 +9,14 @@ SWITCH    := signoff/nitsar_switch.toml
 COSIM     := build/rtl/nitsar_cosim.vvp
 RTL       := rtl/nitsar_sar_core.sv
 GDS       := build/layout/nitsar_switch.gds
+KIT_CELLS := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_udp.v sg13g2_stdcell.v)
 PACKAGES  := build/packages.stamp
 BENCH     ?= levels
 CORNER    ?= tt
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all build layout plots convert sim test pytest signoff lint crossings clean
+.PHONY: all build layout plots convert sim flow test pytest signoff lint crossings clean
 
 all: build convert
 
@@ -36,10 +37,10 @@ $(PACKAGES): requirements.txt
 
 $(COSIM): tb/nitsar_cosim.sv $(RTL)
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ -s nitsar_cosim tb/nitsar_cosim.sv $(RTL)
+	iverilog -g2012 -o $@ -s nitsar_cosim tb/nitsar_cosim.sv $(RTL) $(KIT_CELLS)
 
 lint:
-	verilator --lint-only -Wall $(RTL)
+	verilator --lint-only -Wall -Wno-SPECIFYIGN --timescale 1ps/1ps rtl/lint.vlt rtl/nitsar_sar.sv $(RTL) $(KIT_CELLS)
 
 # ==============================================================================
 # Generated netlists and layout
@@ -54,9 +55,11 @@ $(GDS): layout/nitsar_switch.py
 	mkdir -p $(dir $@)
 	$(KLAYOUT) -zz -r layout/nitsar_switch.py -rd output=$@
 
-# The committed PNG of the drawn pair is remade by hand, never by CI.
-plots: $(GDS) layout/plot_switch.py
+# The committed PNGs are remade by hand, never by CI. The model spectrum and
+# the levels plot read the bench folders of the last `make signoff`.
+plots: $(GDS) $(PACKAGES) layout/plot_switch.py doc/plots.py
 	$(KLAYOUT) -zz -r layout/plot_switch.py -rd gds=$(GDS) -rd png=doc/nitsar_switch_layout.png
+	$(PYTHON) doc/plots.py --runs build/signoff/nitsar/spec --doc doc
 
 # ==============================================================================
 # Simulation
@@ -67,6 +70,9 @@ convert: build
 
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+flow: build
+	$(PYTHON) -m flow.run
 
 # ==============================================================================
 # Crossings, outside CI

@@ -23,11 +23,29 @@ same order, so circuit/nitsar.spice did not change.
 1 ns. The model line in the testbenches now sets ``delay=0.5n``, which stands
 for the clock tree and flip-flop of the logic at the slow Liberty corner.
 
-**The kit's Verilog does not compile in Icarus.** Its cells use ``ifnone``
-with edge-sensitive paths. The clock gate therefore runs as the kit's
-transistors in circuit/nitsar.spice, and the RTL is split into
-nitsar_sar_core (co-simulated) and nitsar_sar, which adds the clock gate for
-synthesis.
+**Clock gate in d_cosim.** Icarus 13 prints "sorry" notes on the ``ifnone``
+edge paths of several kit cells, which first read as a failed compile. It
+exits 0 and simulates sg13g2_lgcp_1, with its ``$setuphold`` delayed
+signals, correctly, and the logic testbench compiles the whole kit file. In
+the whole-circuit benches the clock gate still runs as the kit's transistors
+in circuit/nitsar.spice, and the RTL is split into nitsar_sar_core
+(co-simulated) and nitsar_sar, which adds the clock gate for synthesis.
+
+**Partial conversion after a reset.** Reset set the sampled-state register
+to 1, so a release while CK_SAMPLE was low looked like a sampling edge. With
+RST_N low from 40 to 60 ns after a sampling edge, the logic made two more
+decisions and raised DONE with code 256 for an input of code 333. A register
+``armed`` is now set once CK_SAMPLE is seen high after release. Until then
+the DAC stays in its sampling state and the clock-gate enable stays low, the
+enable also falls after the ninth decision, and DONE and DOUT need nine
+decisions.
+
+**Every output of the logic testbench read as unknown.** Icarus returns 1 for
+``$isunknown`` of a concatenation even when every bit is known. The outputs
+are packed into one vector before the test.
+
+**Vector file not read.** Icarus's ``$fscanf`` can't write into the elements
+of a dynamic array, so each row is read into plain variables first.
 
 2. Testbenches
 ==============
@@ -46,7 +64,8 @@ last line of points.
 CK_SAMPLE was low, the logic ran a partial conversion of five decisions and
 raised DONE. The whole-circuit benches release RST_N at 185 ns, while
 CK_SAMPLE is high, so the first sampling edge after release starts the first
-conversion, and every conversion after release is judged.
+conversion, and every conversion after release is judged. The logic itself
+was repaired later (section 1).
 
 **Kickback read as gain error.** The switch's kickback into the 50 ohm
 sources moves the inputs by up to 8.6 mV at the sampling edge, which read as

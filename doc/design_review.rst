@@ -34,9 +34,10 @@ covers it.
        sg13g2_lgcp_1, which takes it while CLK is low. The logic captures on
        F1 to F9.
      - Rows decisions_min and decisions_max (levels bench, CK_SAMPLE 0.5 ns
-       late) and power_decisions_min/max (power bench, 0.5 ns early). The
-       logic bench, which counts CKC pulses over 1000 conversions, is not
-       built yet.
+       late), power_decisions_min/max (power bench, 0.5 ns early), and
+       logic_failures with logic_conversions (logic bench, nine CKC pulses
+       in each of at least 1000 conversions, CK_SAMPLE 0.5 ns early and
+       late).
    * - R2
      - At the slow Liberty corner CLK fall to driver output takes 0.93 ns,
        which leaves the low phase 0.26 ns short of 3.5 ns of settling.
@@ -44,8 +45,9 @@ covers it.
      - The comparator's clock buffer delays its internal clock by about
        0.5 ns, moving spare time from the high phase to settling.
      - Row comparator_delay (the buffer is inside its figure), row
-       dac_settling. The flow's slack rows with the SDC port delays are
-       not built yet.
+       dac_settling, and the flow's rows flow_setup_slack_slow/fast and
+       flow_hold_slack_slow/fast, timed with the port delays of
+       flow/nitsar_sar.sdc on the routed netlist.
    * - R3
      - The benches summed to 140 to 161 CPU-minutes, over the CI limit on
        2 cores.
@@ -59,8 +61,9 @@ covers it.
      - serious
      - The model takes gain and offset from a transistor run. Cp/Ct is
        budgeted at 3.5%.
-     - Rows levels_error and levels_mismatch now. The model and
-       model_agreement are not built yet.
+     - Rows levels_error and levels_mismatch, and model_agreement at every
+       corner: the levels bench runs the model with gain and offset from
+       its own front-end transistor run on two DC levels.
    * - R5
      - A boost capacitor of ten times the load gives 0.91 AVDD of overdrive,
        so Ron rises 12 to 16% at slow_cold.
@@ -81,13 +84,15 @@ covers it.
      - DONE defined by a change of DOUT stays low for a repeated code.
      - minor
      - DONE is high for one CLK period from R10 of every conversion.
-     - levels and power benches read each code at its DONE pulse. The logic
-       bench is not built yet.
+     - levels and power benches read each code at its DONE pulse. Row
+       logic_failures: the logic bench checks one DONE pulse in every
+       conversion, with repeated codes and both full-scale codes among them.
    * - R8
      - The CLK buffer and clock gate take 10 to 13 uW, over their 5 uW line.
      - minor
      - They belong to the logic's power line, now 120 uW.
-     - Rows analog_power and logic_power (logic_power not built yet).
+     - Rows analog_power and logic_power (the clock gates and the CLK tree
+       are in the routed netlist's report), and the goal total_power_uw.
    * - S1
      - Each large DAC step 5% short at the comparator's next edge gives
        codes up to 6 LSB wrong near the D8 threshold, which no level of the
@@ -100,8 +105,9 @@ covers it.
        the whole-circuit benches now has a 0.5 ns clock-to-output delay.
        The model must apply the per-step errors of dac_settling to its
        decisions.
-     - Project row dac_settling (0.25 LSB, every corner). The model's use
-       of the step errors stands in signoff/pending until the model lands.
+     - Project row dac_settling (0.25 LSB, every corner). The model measures
+       the step errors in its own front-end run and applies them to its
+       decisions, so rows model_sndr and model_agreement hold them.
    * - W1
      - The droop at fast_hot (0.81 mV) is mostly the gate's slow second fall
        between 4.17 and 12.5 ns. At ff, 125 C, 1.08 V it is 0.976 mV, and two
@@ -290,8 +296,9 @@ are listed in the following table.
      - No circuit change. The conditions of use in the README require at
        least one whole CK_SAMPLE period with AVDD in range before RST_N is
        released, which the whole-circuit benches keep.
-     - Not covered by a row. The logic's reset repair comes with the logic
-       bench (logic_reset in signoff/pending).
+     - Not covered by a row. The logic's reset repair (section 4, L1)
+       removed the partial conversion after a release while CK_SAMPLE is
+       low.
    * - B2
      - CK_SAMPLE held high at 125 C: the boosted gate leaks away, and after
        about 100 us the P switch stops tracking a 1.1 V input.
@@ -312,3 +319,64 @@ are listed in the following table.
      - The boost capacitor went from 38u to 45u a side for the drawn load.
      - Row switch_vgs_boost on the extracted pair; the ss_bcs case of
        ``make crossings`` (0.965 AVDD).
+
+4. Logic reset and clocking
+===========================
+
+The logic was changed twice after the plan. A register ``armed`` keeps a
+reset release from starting a conversion, and the registers were moved onto
+kit clock gates to cut the clock power. The reset change was reviewed by
+simulation of 2744 timed reset cases on the RTL, on the RTL with the 0.5 ns
+d_cosim delay on the enable, and on a Yosys netlist, each with its own
+checker. That checker failed 2057 of the cases on the logic before the
+change. The clock-gated logic was compared with the reset-repaired logic in
+lockstep over 3 seeds of 3998 periods each, with random CMP, CK_SAMPLE skew
+and about 250 resets, and no output differed. The cases are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - RST_N low from 40 to 60 ns after a sampling edge: the logic made two
+       more decisions after the release and raised DONE with code 256 for
+       an input of code 333.
+     - serious
+     - A conversion starts only at a sampling edge after CK_SAMPLE has been
+       seen high since the release. The clock-gate enable stays low until
+       then and after the ninth decision, and DONE and DOUT need nine
+       decisions.
+     - Rows logic_failures and logic_conversions (82 resets at random points
+       of a conversion, fixed seeds) and logic_reset_unknowns. A pytest case
+       reproduces the failure on the logic without ``armed``.
+   * - L2
+     - Power-up with RST_N high and no reset ever applied: registers that
+       start at armed = 1 and step 4 give five CKC pulses and a DONE with a
+       code of five decisions in the first period. The logic recovers at the
+       first CK_SAMPLE high.
+     - minor
+     - No logic change. The conditions of use require RST_N low while the
+       supplies ramp.
+     - Not covered by a row. The whole-circuit benches hold RST_N low
+       through the ramp.
+   * - L3
+     - A reset during DONE clears DOUT at once and cuts DONE short, so a
+       consumer that reads DOUT on the falling edge of DONE reads 0.
+     - minor
+     - No logic change. The datasheet states that DOUT is cleared by reset
+       and valid while DONE is high.
+     - Row logic_reset_unknowns (no unknown output after reset).
+   * - L4
+     - With every register on CLK, the routed logic drew 595 uW in its
+       power report at the typical corner, over the 200 uW limit.
+     - serious
+     - Every register sits behind a kit clock gate and is clocked only on
+       the edges where it changes. The report now gives 159.8 uW.
+     - Row logic_power and the goal total_power_uw.
+

@@ -37,9 +37,7 @@ RCLK CLK_SRC CLK 50
 RCKS CKS_SRC CK_SAMPLE 50
 
 * RST_N rises while CK_SAMPLE is high, so the first sampling edge after its
-* release (about 200 ns) starts the first conversion. A release in the hold
-* phase runs a partial conversion of a sample taken in reset and ends it
-* with DONE.
+* release (about 200 ns) starts the first conversion.
 VRST RST_SRC 0 PWL(0 0 185n 0 185.1n {vdd})
 RRST RST_SRC RST_N 50
 

@@ -1,0 +1,11 @@
+# ------------------------------------------------------------------------------
+# post_cts.tcl    Port delays on the built tree, then timing repair
+# ------------------------------------------------------------------------------
+
+set ::clock_tree_built 1
+source $::env(NITSAR_SDC)
+estimate_parasitics -placement
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose
