@@ -278,3 +278,89 @@ before the change (1 mV steps).
 
 Note that longer channels give a lower threshold in sg13_lv: 5u/0.54u drew
 about five times the current per unit W/L of 1u/0.13u at 0.6 V.
+
+6. Behavioural model
+====================
+
+**Levels run held to 0.2 ns steps.** With no maximum step, ngspice limits
+every step to the 0.2 ns print step, and that set most of the levels CPU
+time. A maximum of 1 ns gave the same codes and fit at tt and took the
+whole-circuit run from 643 to 527 CPU-seconds (switch extracted).
+
+**Comparator noise read from a triode point.** A ``.noise`` run of the whole
+comparator with its clock high sits at a DC point where the X nodes are at
+27 mV, which gave about 95 nV/rtHz with no meaning. The noise estimate now
+takes the input pair and tail from the simulated netlist with their drains
+held 0.175 V below AVDD, and integrates the input-referred density over the
+integration time measured in the front-end run, as sigma = S / sqrt(2 T).
+
+**Initial condition ignored.** ``.ic`` on ``xcomp.cmp`` had no effect because
+CMP is a port of the comparator. The front-end deck sets the top-level net.
+
+**Front-end run too slow for the levels bench.** The deck ran CLK before the
+first conversion and used a 50 ps step, which took the model's block runs to
+164 CPU-seconds. CLK now starts at R1 and the step is 0.2 ns, which gives
+92 CPU-seconds with the same figures.
+
+**Comparator fault too small for the model.** The comparator's input pair
+drawn at a sixteenth of its width raised the noise estimate from 0.30 to
+0.79 mV at tt, which the model turns into 53.1 dBFS. That passes the 49 dBFS
+row, so the planted circuit fault is the group 7 B-half pull-up drawn at
+0.5u in place of 8u (tests/faults/driver_msb_pullup_narrow.patch).
+
+**Model agreement at its limit.** The model's codes differ from the
+transistors' by exactly 1 LSB at every corner. A whole-circuit run at tt
+that saved the top plates showed that their residues fit the model's gain
+(1.0272 against 1.0271) within 0.07 LSB from the third decision on, but the
+comparator decided against residues of up to 0.43 LSB at D1 and D0 in 7 of
+16 conversions. The top-plate difference still moves by up to 0.75 LSB
+within 0.2 ns of the comparator's internal edge. The model has no term for
+this, and it is the first thing to add if the agreement grows.
+
+7. Logic clocking and flow
+==========================
+
+**Logic drew 595 uW.** All 55 registers of the first logic were clocked at
+120 MHz, which gave 403 uW of register power and 127 uW of clock tree in the
+routed netlist's report. Every register now sits behind a kit clock gate
+(sg13g2_lgcp_1), or behind a NAND of a gated clock for the nine decision
+steps, and is clocked only on the edges where it changes. The report gives
+159.8 uW. Five other arrangements were routed on the way, and none came
+lower with positive slack.
+
+**Delay buffers in front of the CKC gate.** The tree builder balances the
+short branch to the CKC clock gate against the deeper gated registers with
+11 buf_2 cells in series, about 42 uW. Without that balancing
+(``-no_insertion_delay``) the logic reads 122 uW, but the DP setup slack at
+the slow corner becomes -0.099 ns, because the SDC's port budgets count from
+the mean clock arrival. This is left as it is.
+
+**Flop clock energy counted twice.** OpenSTA adds the kit flops'
+unconditional CLK internal-power group to the conditional ones at full
+weight, so each flop clocked every cycle read 7.5 uW where a library copy
+without that group gave 3.7 uW. The report is used as it is, so the logic
+power figure is pessimistic.
+
+**CMP setup slack of 28 ps.** The first logic decoded the step on the CMP
+path (nor2b, nand4, o21ai), and the kit has one size of nand4 and o21ai. In
+the clock-gated logic CMP passes through the input buffer and one buffer,
+with one inverter to the zero registers, and the slack is 0.305 ns at the
+slow corner.
+
+**Step registers cleared at R10 raced the result.** Clearing the decision
+registers at R10 raced DOUT's load on the same edge in the zero-delay
+netlist simulation. A register ``converting`` clears them at R11 instead.
+
+**Power with the wrong activity.** With the step NANDs gated straight from
+the CLK tree, OpenSTA gave the registers of three steps full clock activity
+in place of the VCD's. The NANDs are now fed from a gated clock, whose nets
+all take their activity from the VCD.
+
+**SDC lost after the clock tree.** The flow unsets SDC_FILE before
+POST_CTS_TCL, so flow/post_cts.tcl sources the SDC through the project's own
+NITSAR_SDC. The platform also takes ABC's clock period from the first
+``-period`` in the SDC, so create_clock keeps its period as a literal.
+
+**Tracks off the cell grid.** The platform's track pitches miss the cell
+grid, so flow/tracks.tcl sets 0.48 um in x and 0.42 um in y on Metal1 to
+Metal5, and flow/fastroute.tcl a layer adjustment of 0.3.

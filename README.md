@@ -33,13 +33,17 @@ level.
 
 The switch pair is drawn (layout/nitsar_switch.py) and every bench that holds
 it simulates its extracted netlist, while the DACs, drivers, comparator,
-decap and logic cells stay schematics. The extracted figures below come from
-one `signoff run` of each configuration on a clean clone (.ci/run). The
-schematic figures of the switch rows come from `signoff sim
-signoff/nitsar.toml switch_sfdr switch_droop switch_recovery --schematic` at
-each corner. The model, the logic bench and the flow are not built, and their
-rows stand in signoff/pending. Results at each corner are given in the
-following table.
+decap and logic cells stay schematics. The behavioural model takes its
+parameters from block simulations at each corner, and the logic is judged by
+its own testbench and by the kit's stock OpenROAD flow. The figures below
+come from one `signoff run` of each configuration in a clean clone (.ci/run
+on commit ebbd74a), which gave SIGNOFF PASS on signoff/nitsar.toml, with
+all 36 rows met and the goal and three planted faults passed, and SIGNOFF
+PASS on signoff/nitsar_switch.toml. The schematic
+figures of the switch rows come from `signoff sim signoff/nitsar.toml
+switch_sfdr switch_droop switch_recovery --schematic` at each corner. The
+datasheet, doc/datasheet.rst, gives every figure with its source. Results at
+each corner are given in the following table.
 
 | Row (bench)                                  | Limit         | tt    | slow_cold | fast_hot | Source                      |
 |----------------------------------------------|---------------|-------|-----------|----------|-----------------------------|
@@ -47,6 +51,10 @@ following table.
 | levels_mismatch, LSB, 4 samples at tt        | at most 2     | 0.43 to 0.54 |    |          | switch extracted            |
 | levels_gain_error, % (levels)                | reported      | 3.00  | 2.76      | 2.95     | switch extracted            |
 | levels_offset, LSB (levels)                  | reported      | 0.12  | 0.06      | 0.25     | switch extracted            |
+| model_agreement, LSB (levels)                | at most 1     | 1     | 1         | 1        | model against switch extracted |
+| model_sndr, dBFS (model)                     | at least 49 (52 at tt) | 55.2 | 55.2 | 55.1     | model                       |
+| model sfdr_dbc (model)                       | reported      | 71.0  | 65.0      | 75.5     | model                       |
+| model enob (model)                           | reported      | 8.88  | 8.88      | 8.86     | model                       |
 | decisions in every conversion (levels, power, overrange) | exactly 9 | 9 | 9       | 9        | switch extracted            |
 | overrange codes at +1.0 and -1.0 V (overrange) | 511 and 0   | 511, 0 | 511, 0   | 511, 0   | switch extracted            |
 | switch_sfdr, dBc (switch_sfdr)               | at least 62   | 69.5  | 66.8      | 76.2     | extracted                   |
@@ -68,37 +76,59 @@ following table.
 | dac_settling, LSB (dac_settling)             | at most 0.25  | 0.014 | 0.024     | 0.010    | schematic                   |
 | analog_power, uW (power)                     | at most 200   | 34.7  |           |          | switch extracted            |
 
-The stretch row switch_sfdr_stretch (70 dBc at tt) is missed on the
-extracted pair at 69.5 dBc, against 75.8 dBc on the schematic. The droop
-rows hold at every corner and the specification's row at fast_hot. The
-device-voltage rows print the worst of two benches each (switch_droop, with
-its 1.1 V / 0.1 V over-range phase, and switch_sfdr), and the table gives the
-tighter of the two. The comparator's own target is 1.8 ns. The drawn pair
-has an area of 7753 um2 and 259 fF of extracted wiring capacitance
-(nitsar_switch.area_um2 and nitsar_switch.wiring_fF of the same run). Its
-own configuration, signoff/nitsar_switch.toml, passes DRC, LVS and
-switch_sfdr at the three corners with SIGNOFF PASS. The corner crossings,
-run outside CI by `make -j5 crossings`, are recorded in doc/crossings.rst,
-and every row holds at all five.
+The logic rows have no transistor corner. They are given in the following
+table, the slacks at the kit's slow and fast Liberty corners with a 5%
+derate and the routed parasitics, and the power at the typical corner with
+the activity of a simulated conversion.
 
-The CPU time of one run of each bench on one core at tt is given in the
-following table, from `signoff sim signoff/nitsar.toml BENCH --corner tt
---samples 0 -j 1` runs with the extracted switch (user time).
+| Row (bench)                                  | Limit         | Figure                 |
+|----------------------------------------------|---------------|------------------------|
+| logic_failures (logic)                       | 0             | 0                      |
+| logic_conversions (logic)                    | at least 1000 | 1121                   |
+| logic_reset_unknowns (logic)                 | 0             | 0                      |
+| flow_route_violations (flow)                 | 0             | 0                      |
+| flow_setup_slack_slow / fast, ns (flow)      | at least 0    | 0.205 / 0.614          |
+| flow_hold_slack_slow / fast, ns (flow)       | at least 0    | 0.393 / 0.163          |
+| logic_power, uW (flow)                       | at most 200   | 159.8                  |
+| total_power_uw, analog and logic (goal)      | at most 200   | 194.5                  |
+
+The stretch row switch_sfdr_stretch (70 dBc at tt) is missed on the
+extracted pair at 69.5 dBc, against 75.8 dBc on the schematic. The model's
+codes differ from the transistors' by exactly 1 LSB at every corner, which
+meets model_agreement with no margin (doc/design_notes.rst, section 6). The
+total power meets its 200 uW goal but not the design target of 120 uW,
+because the clock gates and the delay buffers of the logic's clock tree take
+most of the logic's 159.8 uW. The device-voltage rows print the worst of two
+benches each, and the table gives the tighter of the two. The drawn pair has
+an area of 7753 um2 and 259 fF of extracted wiring capacitance. Its own
+configuration, signoff/nitsar_switch.toml, passes DRC, LVS and switch_sfdr at
+the three corners. The corner crossings, run outside CI by `make -j5
+crossings`, are recorded in doc/crossings.rst, and every row holds at all
+five. All four planted faults are caught.
+
+The CPU time of one run of each bench at tt is given in the following table.
+The levels, model, logic and flow figures are the CPU time that each command
+logged in the clean-clone run, and the others come from `signoff sim
+signoff/nitsar.toml BENCH --corner tt --samples 0 -j 1` runs with the
+extracted switch (user time).
 
 | Bench           | CPU time | Ceiling |
 |-----------------|----------|---------|
-| levels          | 10.7 min | 11 min  |
-| power           | 2.0 min  | 2 min   |
+| levels          | 9.6 min (10.0 at slow_cold) | 11 min |
+| model           | 1.8 min (2.1 at slow_cold)  | 4 min  |
+| power           | 1.7 min  | 2 min   |
 | overrange       | 2.1 min  |         |
 | switch_sfdr     | 50 s     | 3 min   |
 | switch_droop    | 9 s      | 1 min   |
 | switch_recovery | 14 s     |         |
 | comparator      | 19 s     | 2 min   |
 | dac_settling    | 35 s     | 2 min   |
+| logic           | 2 s      | 1 min   |
+| flow            | 86 s     | 10 min  |
 
 The levels ceiling is 10 CPU-minutes, and the extracted switch may raise it
-by a tenth. The clean-clone run of .ci/run took 15.0 minutes on 8 cores and
-92 CPU-minutes.
+by a tenth. The clean-clone run of .ci/run took 16.3 minutes on 8 cores and
+93 CPU-minutes, planted faults included.
 
 ## 2. Ports
 
@@ -122,25 +152,27 @@ clock CKC rises at the CLK rising edges R1 to R9 after the sampling edge, and
 DOUT changes at R10, ten CLK rising edges after the sampling edge, in every
 conversion.
 
-The boost capacitors charge only while CK_SAMPLE is low, so the conditions
-of use in the following table apply.
+The boost capacitors charge only while CK_SAMPLE is low, and the logic has
+no defined state before its first reset, so the conditions of use in the
+following table apply.
 
 | Condition                                                   | Value              |
 |-------------------------------------------------------------|--------------------|
+| RST_N while the supplies ramp                               | low                |
 | CK_SAMPLE periods with AVDD in range before RST_N rises       | at least 1         |
-| RST_N rises while CK_SAMPLE is high                         | required           |
 | CK_SAMPLE high time                                         | at most 10 us      |
 
 After a power-up with CK_SAMPLE held high, the first sample was 187 LSB off
 at slow_cold in a simulation of the switch pair, and after CK_SAMPLE had
-been high for 10 us at fast_hot it was 0.14 LSB off. A reset released while
-CK_SAMPLE is low ends a partial conversion with DONE, which the logic does
-not yet prevent.
+been high for 10 us at fast_hot it was 0.14 LSB off. RST_N may rise at any
+point of the period, and the first conversion starts at the first sampling
+edge after CK_SAMPLE has been seen high. A reset clears DOUT at once.
 
 ## 3. Set-up and use
 
 The machine image provides ngspice, Icarus Verilog, Verilator, KLayout,
-Magic, Netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the
+Magic, Netgen, OpenROAD with Yosys and the stock OpenROAD flow under
+`$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the
 project's sign-off command, which is a required tool. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in signoff/pending.
@@ -154,12 +186,14 @@ make test   # pytest, then signoff run on signoff/nitsar.toml and
             # signoff/nitsar_switch.toml
 ```
 
-The Python measurement code needs numpy, scipy and pytest
+The Python code needs numpy, scipy, pytest and matplotlib
 (requirements.txt, which `make` installs). `make sim BENCH=comparator
-CORNER=slow_cold` runs one bench at one corner. `make -j5 crossings` runs the
-shortest bench of each block at five corner crossings and writes
-build/crossings/crossings.csv. `make plots` remakes the committed PNG of the
-drawn pair from the GDS.
+CORNER=slow_cold` runs one bench at one corner, and `make flow` runs the
+logic through the OpenROAD flow into build/flow. `make -j5 crossings` runs
+the shortest bench of each block at five corner crossings and writes
+build/crossings/crossings.csv. `make plots` remakes the committed PNGs of the
+datasheet from the GDS and from the bench folders of the last `make
+signoff`.
 
 ## 4. Files
 
@@ -173,17 +207,24 @@ drawn pair from the GDS.
 | circuit/nitsar_decap.spice      | MOS decoupling capacitor on VREF                     |
 | layout/nitsar_switch.py         | klayout.db script of the drawn switch pair           |
 | layout/plot_switch.py           | generates doc/nitsar_switch_layout.png from the GDS  |
-| rtl/nitsar_sar_core.sv          | SAR register and DAC control                         |
-| rtl/nitsar_sar.sv               | logic top with the kit clock gate, for synthesis     |
-| tb/                             | ngspice testbenches, the d_cosim wrapper and the crossings configuration |
+| rtl/nitsar_sar_core.sv          | clock-gated SAR register and DAC control             |
+| rtl/nitsar_sar.sv               | logic top with the CKC clock gate, for synthesis     |
+| rtl/lint.vlt                    | Verilator waivers for the kit's cell models          |
+| tb/                             | ngspice testbenches, logic testbench, the d_cosim wrapper and the crossings configuration |
+| model/                          | behavioural model and the levels and model commands  |
 | measure/                        | measurement code with its tests in tests/            |
+| flow/                           | OpenROAD flow settings, SDC and the flow command     |
 | tests/faults/                   | planted faults, each a patch                         |
 | signoff/                        | sign-off configurations, locked limits, pending list |
-| doc/                            | design review, design notes, crossings, layout plot  |
+| doc/                            | datasheet with its plots and their generators, design review, design notes, crossings |
 
 ## 5. Open items
 
-Everything that is not built or not met yet stands in signoff/pending, which
-CI prints. The behavioural model, the logic bench with its reset repair, the
-OpenROAD flow, the two planted faults that test them, and the datasheet come
-in the next step.
+signoff/pending, which CI prints, holds one departure from the
+specification. The project writes no scripts of its own for LU.b and the
+wide-metal spacing rules, because the sign-off's DRC runs the kit's KLayout
+deck, which holds them, on the drawn switch. The stretch row
+switch_sfdr_stretch is missed at 69.5 dBc, and the design target of 120 uW
+in total is missed at 194.5 uW. Neither gates a release. The DACs, drivers,
+comparator and decap are not drawn, so their area in the datasheet is an
+estimate.
