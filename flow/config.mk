@@ -61,8 +61,8 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL      = $(FLOW_DIR)/post_cts.tcl
 export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/fill_before_route.tcl
 
-# The CMP path to the falling-edge registers closes only with 0.2 ns asked of
-# the repair.
+# Repair margins kept from the first logic, whose CMP path to the
+# falling-edge registers closed only with 0.2 ns asked of the repair.
 export SETUP_SLACK_MARGIN = 0.20
 export HOLD_SLACK_MARGIN  = 0.10
 export TNS_END_PERCENT    = 100

@@ -56,9 +56,10 @@ set_output_delay {*}$outside -max $half_period [get_ports {DOUT[*] DONE}]
 set_output_delay {*}$outside -min 0.0          [get_ports {DOUT[*] DONE}]
 
 # RST_N is asynchronous. Every register keeps its reset value until CK_SAMPLE
-# is seen high after the release, so a release timed an edge early or late
-# changes no output. Its paths keep a one-period bound in place of recovery
-# and have no removal check.
+# is seen high after the release, so a release at a clock edge can only set
+# armed a period early or late, which starts the next conversion or skips
+# it, and either is allowed. Its paths keep a one-period bound in place of
+# recovery and have no removal check.
 set_input_delay {*}$outside 0.0 [get_ports RST_N]
 set_max_delay -ignore_clock_latency -from [get_ports RST_N] [expr {2.0 * $half_period}]
 set_false_path -hold -from [get_ports RST_N]
