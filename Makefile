@@ -35,9 +35,12 @@ $(PACKAGES): requirements.txt
 # Logic for d_cosim
 # ==============================================================================
 
+# Icarus prints a note on every kit cell with an ifnone edge path, so its
+# output goes to a log that is shown only when the build fails.
 $(COSIM): tb/nitsar_cosim.sv $(RTL)
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ -s nitsar_cosim tb/nitsar_cosim.sv $(RTL) $(KIT_CELLS)
+	iverilog -g2012 -o $@ -s nitsar_cosim tb/nitsar_cosim.sv $(RTL) $(KIT_CELLS) > $(@:.vvp=.log) 2>&1 \
+		|| { cat $(@:.vvp=.log); exit 1; }
 
 lint:
 	verilator --lint-only -Wall -Wno-SPECIFYIGN --timescale 1ps/1ps rtl/lint.vlt rtl/nitsar_sar.sv $(RTL) $(KIT_CELLS)
