@@ -302,6 +302,12 @@ first conversion and used a 50 ps step, which took the model's block runs to
 164 CPU-seconds. CLK now starts at R1 and the step is 0.2 ns, which gives
 92 CPU-seconds with the same figures.
 
+**Levels run hung in a folder with capitals.** The levels command first
+gave d_cosim the absolute path of its copy of the logic. ngspice lowers the
+case of sim_args, so in a clone under a temporary folder with capitals Icarus
+found no file, the logic had no ports, and the run did not end within
+signoff's time-out. The deck now names the copy relative to the run folder.
+
 **Comparator fault too small for the model.** The comparator's input pair
 drawn at a sixteenth of its width raised the noise estimate from 0.30 to
 0.79 mV at tt, which the model turns into 53.1 dBFS. That passes the 49 dBFS

@@ -24,15 +24,18 @@ def whole_circuit_lines(cosim):
     """tb/whole_circuit.spice without its circuit includes and its own supply values.
 
     The cell netlist and the header replace both, and d_cosim loads a copy of
-    the logic in the run folder.
+    the logic in the run folder by a relative name, because ngspice lowers
+    the case of sim_args and an absolute path with capitals is not found.
     """
     kept, dropped = [], 0
     for line in (ROOT / "tb" / "whole_circuit.spice").read_text().splitlines():
         if line.startswith(CIRCUIT_INCLUDE) or line.strip() == SUPPLY_PARAMETERS:
             dropped += 1
             continue
-        kept.append(line.replace("$ROOT/build/rtl/nitsar_cosim.vvp", str(cosim)))
-    if dropped != 7 or not any(str(cosim) in line for line in kept):
+        kept.append(line.replace("$ROOT/build/rtl/nitsar_cosim.vvp", f"./{cosim.name}"))
+    if cosim.name != cosim.name.lower():
+        raise SimulationError(f"{cosim.name}: d_cosim would look for it in lower case")
+    if dropped != 7 or not any(f'"./{cosim.name}"' in line for line in kept):
         raise SimulationError("tb/whole_circuit.spice: circuit includes, supply values or d_cosim path not as expected")
     return kept
 

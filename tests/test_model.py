@@ -147,5 +147,5 @@ def test_whole_circuit_lines_drop_circuit_includes_and_supply_values(tmp_path):
     lines = levels_bench.whole_circuit_lines(cosim)
     assert not any(line.startswith(".include") for line in lines)
     assert not any(line.strip() == levels_bench.SUPPLY_PARAMETERS for line in lines)
-    assert sum(str(cosim) in line for line in lines) == 1
+    assert sum('"./nitsar_cosim.vvp"' in line for line in lines) == 1
     assert any(line.startswith("XDUT ") for line in lines)
