@@ -288,7 +288,7 @@ CK_SAMPLE had been high for 10 us at fast_hot the sample was 0.14 LSB off.
 ==========
 
 Every figure below comes from one ``signoff run signoff/nitsar.toml`` in a
-clean clone (.ci/run on commit ebbd74a), unless the table names another run.
+clean clone (.ci/run on commit d4ad78b), unless the table names another run.
 The switch pair is extracted in every bench that holds it, and the DACs,
 drivers, comparator, decap and the logic's kit cells are schematics. A
 source of "switch extracted" marks such a whole-circuit or block run, and

@@ -37,7 +37,7 @@ decap and logic cells stay schematics. The behavioural model takes its
 parameters from block simulations at each corner, and the logic is judged by
 its own testbench and by the kit's stock OpenROAD flow. The figures below
 come from one `signoff run` of each configuration in a clean clone (.ci/run
-on commit ebbd74a), which gave SIGNOFF PASS on signoff/nitsar.toml, with
+on commit d4ad78b), which gave SIGNOFF PASS on signoff/nitsar.toml, with
 all 36 rows met and the goal and three planted faults passed, and SIGNOFF
 PASS on signoff/nitsar_switch.toml. The schematic
 figures of the switch rows come from `signoff sim signoff/nitsar.toml
@@ -114,8 +114,8 @@ extracted switch (user time).
 
 | Bench           | CPU time | Ceiling |
 |-----------------|----------|---------|
-| levels          | 9.6 min (10.0 at slow_cold) | 11 min |
-| model           | 1.8 min (2.1 at slow_cold)  | 4 min  |
+| levels          | 8.4 min (8.9 at slow_cold)  | 11 min |
+| model           | 1.6 min (1.8 at fast_hot)   | 4 min  |
 | power           | 1.7 min  | 2 min   |
 | overrange       | 2.1 min  |         |
 | switch_sfdr     | 50 s     | 3 min   |
@@ -124,11 +124,11 @@ extracted switch (user time).
 | comparator      | 19 s     | 2 min   |
 | dac_settling    | 35 s     | 2 min   |
 | logic           | 2 s      | 1 min   |
-| flow            | 86 s     | 10 min  |
+| flow            | 87 s     | 10 min  |
 
 The levels ceiling is 10 CPU-minutes, and the extracted switch may raise it
-by a tenth. The clean-clone run of .ci/run took 16.3 minutes on 8 cores and
-93 CPU-minutes, planted faults included.
+by a tenth. The clean-clone run of .ci/run took 14.6 minutes on 8 cores and
+84 CPU-minutes, planted faults included.
 
 ## 2. Ports
 
