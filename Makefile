@@ -5,7 +5,7 @@
 PYTHON    ?= python3
 KLAYOUT   ?= klayout
 CONFIG    := signoff/nitsar.toml
-SWITCH    := signoff/nitsar_switch.toml
+CONFIGS   := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 COSIM     := build/rtl/nitsar_cosim.vvp
 RTL       := rtl/nitsar_sar_core.sv
 GDS       := build/layout/nitsar_switch.gds
@@ -16,7 +16,7 @@ CORNER    ?= tt
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all build layout plots convert sim flow test pytest signoff lint crossings clean
+.PHONY: all build layout plots convert sim flow test pytest signoff lint crossings sine clean
 
 all: build convert
 
@@ -104,6 +104,16 @@ crossings: $(foreach crossing,$(CROSSINGS),build/crossings/$(crossing).csv)
 	cat build/crossings/crossings.csv
 
 # ==============================================================================
+# Whole-circuit sine, outside CI
+# ==============================================================================
+
+# 64 conversions of a coherent sine at tt and slow_cold, about 35 CPU-minutes
+# a corner. The codes of each run are kept in its folder as codes.txt.
+sine: build
+	signoff sim tb/sine.toml sine --corner tt,slow_cold --samples 0 --out build/sine -j 2
+	cat build/sine/spec/values.csv
+
+# ==============================================================================
 # Tests and sign-off
 # ==============================================================================
 
@@ -112,9 +122,10 @@ test: pytest signoff
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs even after one has failed, and the target fails
+# if any did.
 signoff: build
-	signoff run $(CONFIG)
-	signoff run $(SWITCH)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -81,6 +81,15 @@ transient plot was lost at ``destroy all`` and is now defined before the
 loop. ``tran 20p`` tripled the CPU time for the same errors within 3e-5 LSB,
 so the bench uses a step of 0.1 ns.
 
+**Over-range operating point by the transient fallback.** The over-range
+bench held its inputs at 0.6 V from t = 0 while every supply started at 0 V.
+At slow_cold and fast_hot, gmin and source stepping both failed and ngspice
+fell back to a transient operating point, which signoff notes. The inputs
+now ramp from 0 V with the supplies, and the operating point converges at
+every corner with the same codes (``signoff sim signoff/nitsar.toml
+overrange --corner slow_cold``). The sine bench starts its inputs the same
+way.
+
 3. Sampling switch
 ==================
 

@@ -13,8 +13,11 @@ Nitsar over-range testbench
 * ------------------------------------------------------------------------------
 
 * +1.0 V differential sampled at 200.5 ns, -1.0 V at 300.5 ns
-VINP VINP_SRC 0 PWL(0 0.6 180n 0.6 181n 1.1 280n 1.1 281n 0.1)
-VINN VINN_SRC 0 PWL(0 0.6 180n 0.6 181n 0.1 280n 0.1 281n 1.1)
+* The inputs ramp with the supplies. With 0.6 V on them at t = 0 and every
+* supply at 0 V, the operating point failed at slow_cold and fast_hot and
+* ngspice fell back to a transient one.
+VINP VINP_SRC 0 PWL(0 0 20n 0.6 180n 0.6 181n 1.1 280n 1.1 281n 0.1)
+VINN VINN_SRC 0 PWL(0 0 20n 0.6 180n 0.6 181n 0.1 280n 0.1 281n 1.1)
 
 * ------------------------------------------------------------------------------
 * Run and table
