@@ -6,9 +6,10 @@ PYTHON    ?= python3
 KLAYOUT   ?= klayout
 CONFIG    := signoff/nitsar.toml
 SWITCH    := signoff/nitsar_switch.toml
+DAC       := signoff/nitsar_dac.toml
 COSIM     := build/rtl/nitsar_cosim.vvp
 RTL       := rtl/nitsar_sar_core.sv
-GDS       := build/layout/nitsar_switch.gds
+GDS       := build/layout/nitsar_switch.gds build/layout/nitsar_dac.gds
 KIT_CELLS := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_udp.v sg13g2_stdcell.v)
 PACKAGES  := build/packages.stamp
 BENCH     ?= levels
@@ -54,14 +55,17 @@ circuit/nitsar_dac.spice: circuit/nitsar_dac.py
 
 layout: $(GDS)
 
-$(GDS): layout/nitsar_switch.py
+build/layout/%.gds: layout/%.py
 	mkdir -p $(dir $@)
-	$(KLAYOUT) -zz -r layout/nitsar_switch.py -rd output=$@
+	$(KLAYOUT) -zz -r $< -rd output=$@
 
 # The committed PNGs are remade by hand, never by CI. The model spectrum and
 # the levels plot read the bench folders of the last `make signoff`.
-plots: $(GDS) $(PACKAGES) layout/plot_switch.py doc/plots.py
-	$(KLAYOUT) -zz -r layout/plot_switch.py -rd gds=$(GDS) -rd png=doc/nitsar_switch_layout.png
+plots: $(GDS) $(PACKAGES) layout/plot_layout.py doc/plots.py
+	$(KLAYOUT) -zz -r layout/plot_layout.py -rd gds=build/layout/nitsar_switch.gds \
+		-rd png=doc/nitsar_switch_layout.png -rd width=1200 -rd height=640
+	$(KLAYOUT) -zz -r layout/plot_layout.py -rd gds=build/layout/nitsar_dac.gds \
+		-rd png=doc/nitsar_dac_layout.png -rd width=1000 -rd height=700 -rd layers=1,8,10,30,36,67,126
 	$(PYTHON) doc/plots.py --runs build/signoff/nitsar/spec --doc doc
 
 # ==============================================================================
@@ -115,6 +119,7 @@ pytest: build
 signoff: build
 	signoff run $(CONFIG)
 	signoff run $(SWITCH)
+	signoff run $(DAC)
 
 clean:
 	rm -rf build

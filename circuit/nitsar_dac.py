@@ -10,11 +10,6 @@ from pathlib import Path
 UNIT_SIDE_UM = 2.3
 GROUPS = 7
 
-# estimated wire loads
-TOP_WIRE_FF = 15.0
-BOTTOM_WIRE_FF_PER_UNIT = 0.25
-BOTTOM_WIRE_FF_BASE = 1.0
-
 
 def bottom_nets():
     """(net, units) for B0 to B14: L0, then the A and B halves of groups 1 to 7."""
@@ -45,11 +40,6 @@ def netlist():
         for _ in range(units):
             lines.append(f"XC{count} TOP {net} cap_cmim w={side} l={side} mm_ok=1")
             count += 1
-    lines += ["", "* estimated wire loads"]
-    lines.append(f"XW_TOP TOP VSS cparasitic c={TOP_WIRE_FF:g}f")
-    for net, units in nets:
-        wire = BOTTOM_WIRE_FF_BASE + BOTTOM_WIRE_FF_PER_UNIT * units
-        lines.append(f"XW_{net} {net} VSS cparasitic c={wire:g}f")
     lines += ["", ".ends nitsar_dac", ""]
     assert count == 256
     return "\n".join(lines)
