@@ -55,12 +55,16 @@ def subcircuit(netlist_text, name):
 
 
 def unit_size(netlist_text):
-    """Width and length of the DAC's cap_cmim units; they must all match."""
+    """Width and length of the DAC's units on TOP; they must all match.
+
+    An extracted array also holds ring dummies with both plates on VSS, which
+    are left out. Its units carry no mm_ok, which unit_sigma sets itself.
+    """
     sizes = set()
     for line in subcircuit(netlist_text, "nitsar_dac"):
         words = line.split()
-        if "cap_cmim" in [word.lower() for word in words]:
-            values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        if len(words) > 3 and words[3].lower() == "cap_cmim" and words[1].upper() == "TOP":
+            values = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
             sizes.add((values.get("w"), values.get("l")))
     if len(sizes) != 1 or None in next(iter(sizes)):
         raise SimulationError(f"the DAC's units are not of one size: {sorted(sizes, key=str)}")

@@ -11,6 +11,7 @@ import pytest
 from measure.waveform import MeasureError
 from model import parameters
 from model.nitsar_model import Parameters, convert, held, steps
+from model.spice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
 LSB = 1.6 / 512
@@ -126,6 +127,15 @@ def test_input_pair_and_unit_size_from_a_netlist():
     assert pair[0].split()[1:5] == ["PXA", "PINP", "PTAIL", "0"]
     assert pair[1].split()[1:5] == ["PXB", "PINN", "PTAIL", "0"]
     assert pair[2].split()[1:5] == ["PTAIL", "PCLK", "0", "0"]
+
+
+def test_unit_size_of_an_extracted_array_skips_the_ring():
+    text = (CASES / "model_dac_extracted.spice").read_text()
+    assert parameters.unit_size(text) == ("2.3u", "2.3u")
+    with pytest.raises(SimulationError):
+        parameters.unit_size(text.replace("X2 TOP B0 cap_cmim l=2.3u", "X2 TOP B0 cap_cmim l=2.4u"))
+    with pytest.raises(SimulationError):
+        parameters.unit_size(text.replace("TOP", "TOQ"))
 
 
 def test_appended_tables_split_and_garbled_row_fails(tmp_path):
