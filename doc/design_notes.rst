@@ -370,3 +370,114 @@ NITSAR_SDC. The platform also takes ABC's clock period from the first
 **Tracks off the cell grid.** The platform's track pitches miss the cell
 grid, so flow/tracks.tcl sets 0.48 um in x and 0.42 um in y on Metal1 to
 Metal5, and flow/fastroute.tcl a layer adjustment of 0.3.
+
+8. DAC layout
+=============
+
+layout/nitsar_dac.py draws one side of the array, and both sides are
+instances of it. The 256 units sit on a 16 by 16 grid at a pitch of 8.0 um
+by 4.0 um inside a ring of 68 dummy units whose plates are both on VSS. Each
+group's A and B halves take the two cells of pairs mirrored through the array
+centre, so the group's centroid is the centre, and of each pair A takes the
+cell that keeps its own centroid nearest the centre. L0, the fixed dummy and
+group 1 hold the four centre cells. The top row, with its mirror in the
+bottom row, holds the groups in binary proportion (8 units of group 7, 4 of
+group 6, 2 of group 5, 1 each of groups 4 and 3). The rest of the array is
+filled from the centre out.
+
+TOP runs on TopMetal1 as one strap over each column of units. The straps
+join over the top half of the top row, and one exit runs up between two
+dummies to the TOP pin on the switch edge. Each unit's Metal5 bottom plate is
+widened to a tile of the whole pitch, so the strap above a unit couples to
+that unit's own bottom plate. The bottom plates drop through a via stack to
+Metal2 tracks under the tiles of their own column, clear of the straps, and
+the tracks end on Metal3 buses below the array, with one Metal4 pin for each
+of B0 to B14 on the driver edge. No bottom-plate route runs under TOP wiring.
+A substrate tie ring surrounds the cell.
+
+The extracted figures below come from `signoff extract
+signoff/nitsar_dac.toml nitsar_dac` on the final layout (Magic, capacitance
+only), with the couplings summed from the Cw elements.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling of TOP
+     - Extracted
+   * - to VSS
+     - 20.2 fF
+   * - to each bottom net, per unit
+     - 0.48 to 0.57 fF
+   * - to all bottom nets
+     - 134 fF
+
+The dac_weights bench (``signoff run signoff/nitsar_dac.toml``, extracted
+array with kit capacitors of 17 fF and 25 fF on each top plate for the
+comparator and the off switch pair) gives a worst weight error of 0.037, 0.034
+and 0.041 LSB at tt, slow_cold and fast_hot, and 0.024 to 0.083 LSB in eight
+mismatch samples at tt. It gives a common gain of 0.9734, 0.9740 and 0.9728,
+and a Cp/Ct of 2.73, 2.67 and 2.80% with those loads. On the schematic
+(``--schematic``) the gain at tt is 0.9806 and the worst error 7e-6 LSB.
+
+**Top-plate wiring of 56 fF to VSS.** The first layout kept each bottom plate
+at the PCell's 3.5 um, routed the bottom plates on Metal4 in 4 um channels
+between the columns, and took each strap through the dummy row into a
+TopMetal1 bus above it. Magic gave 56 fF from TOP to VSS, which would have
+taken the front end's Cp/Ct over 3.5% at fast_hot. Magic keeps most of a
+TopMetal1 edge's fringe on the substrate even over Metal5, and only a
+neighbouring TopMetal1 edge within its 8 um halo takes it away. A single 1.64
+um strap 100 um long gave 8.5 fF to the substrate alone and 6.1 fF over a
+7.26 um Metal5 plate, and the array at a column pitch of 10 um gave 58 fF.
+The bottom plates became full-pitch tiles, the column pitch stays at 8 um so
+that the straps shield each other, and the straps join over the top row
+instead of in a bus beyond the dummies, which gave 20 fF.
+
+**Join over the top row.** A TopMetal1 join over a row adds about 0.4 fF of
+coupling to the bottom plate of every unit in that row. With the top row all
+of group 7, that is about 0.4 LSB of weight error. The top row now holds the
+groups in binary proportion, so each group gains its share.
+
+**Bottom plates too heavy for the drivers.** With Metal4 tracks at a pitch of
+0.48 um under the tiles, B7 carried 145 fF of wiring against 66 fF of units,
+and dac_settling gave 0.207 LSB at tt (``signoff sim signoff/nitsar.toml
+dac_settling --corner tt --samples 0``, extracted DAC) against 0.014 LSB on
+the schematic. Metal2 tracks at a pitch of 0.6 um gave 0.057 LSB at tt, and
+2.03 LSB at slow_cold. Tracks spread over the width under each column and
+buses at a pitch of 1 um gave 0.033 LSB at tt, 1.16 LSB at slow_cold and
+0.023 LSB at fast_hot. The row is unmet at slow_cold. The extracted wiring is
+0.6 to 1.5 times the units' own capacitance on groups 4 to 7 (94 fF on B7,
+147 fF on B9, 277 fF on B11, 310 fF on B13), and the drivers were sized for
+the schematic's estimate of 1 fF plus 0.25 fF a unit. Of the wiring, about
+half is between neighbouring tiles and half on the tracks. Wider gaps
+between the tiles cut it by 10 to 15% at the cost of 4 to 7 fF more from TOP
+to VSS, so the drivers of groups 4 to 7 need about twice their present
+pull-up width for this array.
+
+In a scratch copy that was not kept, twice the present transistor widths
+in the drivers of groups 3 to 7 gave 0.033 LSB at slow_cold (``signoff sim
+signoff/nitsar.toml dac_settling --corner slow_cold --samples 0``, extracted
+DAC). Twice the widths of groups 4 to 7 alone left group 3 at 0.46 LSB.
+
+With the extracted DAC in the whole circuit, the other benches at tt (``signoff
+sim signoff/nitsar.toml BENCH --corner tt --samples 0``, switch and DAC
+extracted) gave a comparator delay of 1.05 ns, a switch SFDR of 69.3 dBc, and
+a model SNDR of 55.3 dBFS with a DAC gain of 0.9694 from the front-end run,
+a Cp/Ct of 3.2%. The model at fast_hot gave a DAC gain of 0.9666, a Cp/Ct of
+3.46% against 3.5%.
+
+**Off-grid tracks.** Spreading the tracks gave coordinates off the 5 nm grid.
+Track places are rounded to 10 nm.
+
+**Metal4 pads too close.** The via-stack pads of the outermost tracks of two
+neighbouring columns were 0.2 um apart against M4.b. The outermost track sits
+3.6 um from its column centre.
+
+**Mismatch of the extracted units.** Magic writes the units with no mm_ok.
+The kit's mismatch libraries, which the mismatch samples load, give cap_cmim
+mm_ok=1 by default, so the extracted units draw their mismatch. The run's
+netlist holds the units without mm_ok, and the eight samples gave errors
+from 0.024 to 0.083 LSB against 0.037 LSB at tt without mismatch.
+
+**Bench without a supply.** The sign-off refused dac_weights because the deck
+never uses vdd, which the corners set. The array has no supply, and the row
+says so in its reason.

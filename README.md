@@ -181,9 +181,9 @@ Two commands do all set-up and checking:
 
 ```
 make        # installs the Python packages, builds the logic for d_cosim and
-            # the switch GDS, and converts 16 levels at tt
-make test   # pytest, then signoff run on signoff/nitsar.toml and
-            # signoff/nitsar_switch.toml
+            # the switch and DAC GDS, and converts 16 levels at tt
+make test   # pytest, then signoff run on signoff/nitsar.toml,
+            # signoff/nitsar_switch.toml and signoff/nitsar_dac.toml
 ```
 
 The Python code needs numpy, scipy, pytest and matplotlib
@@ -206,7 +206,8 @@ signoff`.
 | circuit/nitsar_comparator.spice | StrongARM comparator, SR latch, clock buffer         |
 | circuit/nitsar_decap.spice      | MOS decoupling capacitor on VREF                     |
 | layout/nitsar_switch.py         | klayout.db script of the drawn switch pair           |
-| layout/plot_switch.py           | generates doc/nitsar_switch_layout.png from the GDS  |
+| layout/nitsar_dac.py            | klayout.db script of one drawn DAC side              |
+| layout/plot_layout.py           | generates the layout PNGs in doc/ from the GDS       |
 | rtl/nitsar_sar_core.sv          | clock-gated SAR register and DAC control             |
 | rtl/nitsar_sar.sv               | logic top with the CKC clock gate, for synthesis     |
 | rtl/lint.vlt                    | Verilator waivers for the kit's cell models          |
@@ -225,6 +226,8 @@ specification. The project writes no scripts of its own for LU.b and the
 wide-metal spacing rules, because the sign-off's DRC runs the kit's KLayout
 deck, which holds them, on the drawn switch. The stretch row
 switch_sfdr_stretch is missed at 69.5 dBc, and the design target of 120 uW
-in total is missed at 194.5 uW. Neither gates a release. The DACs, drivers,
+in total is missed at 194.5 uW. Neither gates a release. The drivers,
 comparator and decap are not drawn, so their area in the datasheet is an
-estimate.
+estimate. With the drawn DAC extracted, dac_settling is missed at slow_cold
+at 1.16 LSB, because the drivers were sized for the schematic's wire loads
+(doc/design_notes.rst, section 8).
