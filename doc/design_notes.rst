@@ -395,8 +395,8 @@ the tracks end on Metal3 buses below the array, with one Metal4 pin for each
 of B0 to B14 on the driver edge. No bottom-plate route runs under TOP wiring.
 A substrate tie ring surrounds the cell.
 
-The extracted figures below come from `signoff extract
-signoff/nitsar_dac.toml nitsar_dac` on the final layout (Magic, capacitance
+The extracted figures below come from ``signoff extract
+signoff/nitsar_dac.toml nitsar_dac`` on the final layout (Magic, capacitance
 only), with the couplings summed from the Cw elements.
 
 .. list-table::
@@ -447,11 +447,13 @@ buses at a pitch of 1 um gave 0.033 LSB at tt, 1.16 LSB at slow_cold and
 0.023 LSB at fast_hot. The row is unmet at slow_cold. The extracted wiring is
 0.6 to 1.5 times the units' own capacitance on groups 4 to 7 (94 fF on B7,
 147 fF on B9, 277 fF on B11, 310 fF on B13), and the drivers were sized for
-the schematic's estimate of 1 fF plus 0.25 fF a unit. Of the wiring, about
-half is between neighbouring tiles and half on the tracks. Wider gaps
-between the tiles cut it by 10 to 15% at the cost of 4 to 7 fF more from TOP
-to VSS, so the drivers of groups 4 to 7 need about twice their present
-pull-up width for this array.
+the schematic's estimate of 1 fF plus 0.25 fF a unit. With Metal4 tracks,
+about half of it was on the tracks and half between neighbouring tiles. In
+Magic runs of variants of the layout, gaps of 1 um between the tiles away
+from the straps cut it by 9 to 21% at the cost of 3 to 6 fF more from TOP to
+VSS, and tracks alternating between Metal2 and Metal3 cut it by 13%. Neither
+comes near the half that slow_cold needs, so the drivers must be sized for
+the extracted array.
 
 In a scratch copy that was not kept, twice the present transistor widths
 in the drivers of groups 3 to 7 gave 0.033 LSB at slow_cold (``signoff sim
@@ -462,7 +464,7 @@ With the extracted DAC in the whole circuit, the other benches at tt (``signoff
 sim signoff/nitsar.toml BENCH --corner tt --samples 0``, switch and DAC
 extracted) gave a comparator delay of 1.05 ns, a switch SFDR of 69.3 dBc, and
 a model SNDR of 55.3 dBFS with a DAC gain of 0.9694 from the front-end run,
-a Cp/Ct of 3.2%. The model at fast_hot gave a DAC gain of 0.9666, a Cp/Ct of
+a Cp/Ct of 3.16%. The model at fast_hot gave a DAC gain of 0.9666, a Cp/Ct of
 3.46% against 3.5%.
 
 **Off-grid tracks.** Spreading the tracks gave coordinates off the 5 nm grid.
