@@ -65,7 +65,7 @@ plots: $(GDS) $(PACKAGES) layout/plot_layout.py doc/plots.py
 	$(KLAYOUT) -zz -r layout/plot_layout.py -rd gds=build/layout/nitsar_switch.gds \
 		-rd png=doc/nitsar_switch_layout.png -rd width=1200 -rd height=640
 	$(KLAYOUT) -zz -r layout/plot_layout.py -rd gds=build/layout/nitsar_dac.gds \
-		-rd png=doc/nitsar_dac_layout.png -rd width=1000 -rd height=700 -rd layers=1,8,10,30,36,67,126
+		-rd png=doc/nitsar_dac_layout.png -rd width=800 -rd height=560 -rd layers=1,8,10,30,36,67,126
 	$(PYTHON) doc/plots.py --runs build/signoff/nitsar/spec --doc doc
 
 # ==============================================================================
