@@ -467,6 +467,15 @@ a model SNDR of 55.3 dBFS with a DAC gain of 0.9694 from the front-end run,
 a Cp/Ct of 3.16%. The model at fast_hot gave a DAC gain of 0.9666, a Cp/Ct of
 3.46% against 3.5%.
 
+**Levels run over its CPU ceiling.** The levels run at tt (``signoff sim
+signoff/nitsar.toml levels --corner tt --samples 0``, switch and DAC
+extracted) converts within 0.47 LSB with a gain error of 2.96%, an offset of
+0.13 LSB and the model within 1 LSB, but the command took 781 CPU-seconds
+(741 in its whole-circuit run), over the 12 CPU-minutes allowed on the drawn
+front end and against 8.4 CPU-minutes in the last clean-clone run with the
+schematic DAC. Each extracted side holds 324 cap_cmim
+units, the 68 ring dummies among them, and 136 couplings between its nets.
+
 **Off-grid tracks.** Spreading the tracks gave coordinates off the 5 nm grid.
 Track places are rounded to 10 nm.
 
