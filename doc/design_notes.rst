@@ -383,7 +383,11 @@ cell that keeps its own centroid nearest the centre. L0, the fixed dummy and
 group 1 hold the four centre cells. The top row, with its mirror in the
 bottom row, holds the groups in binary proportion (8 units of group 7, 4 of
 group 6, 2 of group 5, 1 each of groups 4 and 3). The rest of the array is
-filled from the centre out.
+filled from the centre out. Each group's two halves together have their
+centroid exactly at the centre. Each half alone has its centroid within 0.19
+cell pitches of the centre for groups 4 to 7 and within 0.5 for groups 1 and
+2, and for group 3, whose top-row unit lies at the edge, 1.25 pitches away
+in each direction.
 
 TOP runs on TopMetal1 as one strap over each column of units. The straps
 join over the top half of the top row, and one exit runs up between two
