@@ -447,7 +447,7 @@ and dac_settling gave 0.207 LSB at tt (``signoff sim signoff/nitsar.toml
 dac_settling --corner tt --samples 0``, extracted DAC) against 0.014 LSB on
 the schematic. Metal2 tracks at a pitch of 0.6 um gave 0.057 LSB at tt, and
 2.03 LSB at slow_cold. Tracks spread over the width under each column and
-buses at a pitch of 1 um gave 0.033 LSB at tt, 1.16 LSB at slow_cold and
+buses at a pitch of 1 um gave 0.033 LSB at tt, 1.03 LSB at slow_cold and
 0.023 LSB at fast_hot. The row is unmet at slow_cold. The extracted wiring is
 0.6 to 1.5 times the units' own capacitance on groups 4 to 7 (94 fF on B7,
 147 fF on B9, 277 fF on B11, 310 fF on B13), and the drivers were sized for

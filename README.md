@@ -229,5 +229,5 @@ switch_sfdr_stretch is missed at 69.5 dBc, and the design target of 120 uW
 in total is missed at 194.5 uW. Neither gates a release. The drivers,
 comparator and decap are not drawn, so their area in the datasheet is an
 estimate. With the drawn DAC extracted, dac_settling is missed at slow_cold
-at 1.16 LSB, because the drivers were sized for the schematic's wire loads
+at 1.03 LSB, because the drivers were sized for the schematic's wire loads
 (doc/design_notes.rst, section 8).
