@@ -6,9 +6,11 @@ PYTHON    ?= python3
 KLAYOUT   ?= klayout
 CONFIG    := signoff/nitsar.toml
 SWITCH    := signoff/nitsar_switch.toml
+COMPARE   := signoff/nitsar_comparator.toml
 COSIM     := build/rtl/nitsar_cosim.vvp
 RTL       := rtl/nitsar_sar_core.sv
 GDS       := build/layout/nitsar_switch.gds
+CMP_GDS   := build/layout/nitsar_comparator.gds
 KIT_CELLS := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_udp.v sg13g2_stdcell.v)
 PACKAGES  := build/packages.stamp
 BENCH     ?= levels
@@ -20,7 +22,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 all: build convert
 
-build: $(PACKAGES) $(COSIM) circuit/nitsar_dac.spice $(GDS)
+build: $(PACKAGES) $(COSIM) circuit/nitsar_dac.spice $(GDS) $(CMP_GDS)
 
 # ==============================================================================
 # Python packages
@@ -52,11 +54,15 @@ lint:
 circuit/nitsar_dac.spice: circuit/nitsar_dac.py
 	$(PYTHON) circuit/nitsar_dac.py $@
 
-layout: $(GDS)
+layout: $(GDS) $(CMP_GDS)
 
 $(GDS): layout/nitsar_switch.py
 	mkdir -p $(dir $@)
 	$(KLAYOUT) -zz -r layout/nitsar_switch.py -rd output=$@
+
+$(CMP_GDS): layout/nitsar_comparator.py
+	mkdir -p $(dir $@)
+	$(KLAYOUT) -zz -r layout/nitsar_comparator.py -rd output=$@
 
 # The committed PNGs are remade by hand, never by CI. The model spectrum and
 # the levels plot read the bench folders of the last `make signoff`.
@@ -115,6 +121,7 @@ pytest: build
 signoff: build
 	signoff run $(CONFIG)
 	signoff run $(SWITCH)
+	signoff run $(COMPARE)
 
 clean:
 	rm -rf build

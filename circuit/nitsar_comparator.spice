@@ -13,27 +13,41 @@
 * and the DAC settles in the low phase of the clock.
 XB1N  CLK1  CKC   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u         $ minimum, light load on the kit buffer
 XB1P  CLK1  CKC   AVDD AVDD sg13_lv_pmos w=0.6u  l=0.13u
-XB2N  CLK2  CLK1  VSS  VSS  sg13_lv_nmos w=0.15u l=1.0u          $ delay stage, L sets the delay
-XB2P  CLK2  CLK1  AVDD AVDD sg13_lv_pmos w=0.6u  l=1.0u          $ four times the NMOS for equal edge delays
+XB2N  CLK2  CLK1  VSS  VSS  sg13_lv_nmos w=0.15u l=0.3u          $ delay stage, L sets the delay with the drawn wiring
+XB2P  CLK2  CLK1  AVDD AVDD sg13_lv_pmos w=0.6u  l=0.3u          $ four times the NMOS for equal edge delays
 XB3N  CLK3  CLK2  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u         $ restores a sharp edge
 XB3P  CLK3  CLK2  AVDD AVDD sg13_lv_pmos w=0.6u  l=0.13u
-XB4N  CLKI  CLK3  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u         $ drives the tail and four reset gates
-XB4P  CLKI  CLK3  AVDD AVDD sg13_lv_pmos w=2u    l=0.13u
+XB4N  CLKI  CLK3  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=2    $ drives the tail and four reset gates
+XB4P  CLKI  CLK3  AVDD AVDD sg13_lv_pmos w=2u    l=0.13u ng=2
 
 * ==============================================================================
 * StrongARM latch
 * ==============================================================================
 
-* tail and input pair
-XM0   TAIL  CLKI  VSS  VSS  sg13_lv_nmos w=1.5u  l=0.13u         $ weak tail keeps gain ahead of M3/M4, yet 1.8 ns at ss, 1.08 V, 125 C
-XM1   XA    INP   TAIL VSS  sg13_lv_nmos w=20u   l=0.2u  ng=6    $ 4 um2 for 10 mV offset at 3 sigma with the latch share, short L for high Vth and gm/Id
-XM2   XB    INN   TAIL VSS  sg13_lv_nmos w=20u   l=0.2u  ng=6    $ as XM1
+* tail
+XM0   TAIL  CLKI  VSS  VSS  sg13_lv_nmos w=1.5u  l=0.13u ng=2    $ weak tail keeps gain ahead of M3/M4, yet 1.8 ns at ss, 1.08 V, 125 C
+
+* input pair
+* Each side is 20u/0.2u, 4 um2 for 10 mV offset at 3 sigma with the latch
+* share, and a short L for high Vth and gm/Id. It is drawn as four two-finger
+* units a side in one row, ABBAABBA, with the drains inside, so XA and XB
+* get four equal drains. The end dummies are off and shorted to TAIL.
+XM1A  XA    INP   TAIL VSS  sg13_lv_nmos w=5u    l=0.2u  ng=2
+XM1B  XA    INP   TAIL VSS  sg13_lv_nmos w=5u    l=0.2u  ng=2
+XM1C  XA    INP   TAIL VSS  sg13_lv_nmos w=5u    l=0.2u  ng=2
+XM1D  XA    INP   TAIL VSS  sg13_lv_nmos w=5u    l=0.2u  ng=2
+XM2A  XB    INN   TAIL VSS  sg13_lv_nmos w=5u    l=0.2u  ng=2
+XM2B  XB    INN   TAIL VSS  sg13_lv_nmos w=5u    l=0.2u  ng=2
+XM2C  XB    INN   TAIL VSS  sg13_lv_nmos w=5u    l=0.2u  ng=2
+XM2D  XB    INN   TAIL VSS  sg13_lv_nmos w=5u    l=0.2u  ng=2
+XMD1  TAIL  VSS   TAIL VSS  sg13_lv_nmos w=2.5u  l=0.2u
+XMD2  TAIL  VSS   TAIL VSS  sg13_lv_nmos w=2.5u  l=0.2u
 
 * cross-coupled pair
-XM3   OA    OB    XA   VSS  sg13_lv_nmos w=1.6u  l=0.4u          $ 0.64 um2, its offset enters divided by the first-phase gain
-XM4   OB    OA    XB   VSS  sg13_lv_nmos w=1.6u  l=0.4u          $ as XM3
-XM5   OA    OB    AVDD AVDD sg13_lv_pmos w=2u    l=0.3u          $ strong enough to hold the common-mode dip above the inverter threshold at fast_hot
-XM6   OB    OA    AVDD AVDD sg13_lv_pmos w=2u    l=0.3u          $ as XM5
+XM3   OA    OB    XA   VSS  sg13_lv_nmos w=1.6u  l=0.4u  ng=2    $ 0.64 um2, its offset enters divided by the first-phase gain
+XM4   OB    OA    XB   VSS  sg13_lv_nmos w=1.6u  l=0.4u  ng=2    $ as XM3
+XM5   OA    OB    AVDD AVDD sg13_lv_pmos w=2u    l=0.3u  ng=2    $ strong enough to hold the common-mode dip above the inverter threshold at fast_hot
+XM6   OB    OA    AVDD AVDD sg13_lv_pmos w=2u    l=0.3u  ng=2    $ as XM5
 
 * reset
 XM7   OA    CLKI  AVDD AVDD sg13_lv_pmos w=0.5u  l=0.13u         $ resets in well under the 4 ns low phase
@@ -72,24 +86,5 @@ XK1N  CMP_B CMP   VSS  VSS  sg13_lv_nmos w=0.15u l=0.5u          $ weak, long ch
 XK1P  CMP_B CMP   AVDD AVDD sg13_lv_pmos w=0.15u l=0.5u
 XK2N  CMP   CMP_B VSS  VSS  sg13_lv_nmos w=0.15u l=0.5u
 XK2P  CMP   CMP_B AVDD AVDD sg13_lv_pmos w=0.15u l=0.5u
-
-* ==============================================================================
-* Wire loads
-* ==============================================================================
-
-XW1   CLK1   VSS cparasitic c=0.5f
-XW2   CLK2   VSS cparasitic c=0.5f
-XW3   CLK3   VSS cparasitic c=0.5f
-XW4   CLKI   VSS cparasitic c=3f                                 $ runs to the tail and four reset devices
-XW5   TAIL   VSS cparasitic c=1f
-XW6   XA     VSS cparasitic c=1f
-XW7   XB     VSS cparasitic c=1f
-XW8   OA     VSS cparasitic c=1.5f
-XW9   OB     VSS cparasitic c=1.5f
-XW10  SETA   VSS cparasitic c=0.5f
-XW11  SETB   VSS cparasitic c=0.5f
-XW12  SETA_B VSS cparasitic c=0.5f
-XW13  SETB_B VSS cparasitic c=0.5f
-XW14  CMP_B  VSS cparasitic c=0.5f
 
 .ends nitsar_comparator

@@ -68,22 +68,33 @@ def unit_size(netlist_text):
 
 
 def input_pair(netlist_text):
-    """The comparator's input pair and its tail device, renamed for the noise bench."""
+    """The comparator's input pair and its tail device, renamed for the noise bench.
+
+    An extracted netlist holds one device a finger, with drain and source in
+    either order, so the tail is the net that every input device shares.
+    Shorted dummies are left out.
+    """
     devices = [line.split() for line in subcircuit(netlist_text, "nitsar_comparator")]
     devices = [words for words in devices if len(words) > 5 and "mos" in words[5].lower()]
     pair = [words for words in devices if words[2].upper() in ("INP", "INN")]
     if not pair or {words[2].upper() for words in pair} != {"INP", "INN"}:
         raise SimulationError("no comparator input pair on INP and INN")
-    tails = {words[3] for words in pair}
-    if len(tails) != 1:
+    shared = set.intersection(*({words[1].upper(), words[3].upper()} for words in pair))
+    if len(shared) != 1:
         raise SimulationError("the comparator's input devices share no tail node")
-    tail = tails.pop()
-    tail_devices = [words for words in devices if words[1] == tail and words not in pair]
+    tail = shared.pop()
+    drains = {}
+    for words in pair:
+        drain = ({words[1].upper(), words[3].upper()} - {tail}).pop() if words[1] != words[3] else tail
+        drains.setdefault(words[2].upper(), set()).add(drain)
+    if any(len(nets) != 1 or tail in nets for nets in drains.values()):
+        raise SimulationError(f"the comparator's input devices have drains {drains}")
+    tail_devices = [words for words in devices if words not in pair and words[1] != words[3]
+                    and tail in (words[1].upper(), words[3].upper())]
     if not tail_devices:
         raise SimulationError(f"no tail device on {tail}")
-    rename = {"INP": "PINP", "INN": "PINN", tail.upper(): "PTAIL", "VSS": "0"}
-    for words in pair:
-        rename[words[1].upper()] = "PXA" if words[2].upper() == "INP" else "PXB"
+    rename = {"INP": "PINP", "INN": "PINN", tail: "PTAIL", "VSS": "0",
+              drains["INP"].pop(): "PXA", drains["INN"].pop(): "PXB"}
     for words in tail_devices:
         rename[words[2].upper()] = "PCLK"
     lines = []

@@ -11,6 +11,7 @@ import pytest
 from measure.waveform import MeasureError
 from model import parameters
 from model.nitsar_model import Parameters, convert, held, steps
+from model.spice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
 LSB = 1.6 / 512
@@ -126,6 +127,22 @@ def test_input_pair_and_unit_size_from_a_netlist():
     assert pair[0].split()[1:5] == ["PXA", "PINP", "PTAIL", "0"]
     assert pair[1].split()[1:5] == ["PXB", "PINN", "PTAIL", "0"]
     assert pair[2].split()[1:5] == ["PTAIL", "PCLK", "0", "0"]
+
+
+def test_input_pair_from_an_extracted_netlist():
+    text = (CASES / "model_cells_extracted.spice").read_text()
+    pair = [line.split() for line in parameters.input_pair(text).splitlines()]
+    assert [words[0] for words in pair] == ["X0_PAIR", "X1_PAIR", "X2_PAIR", "X3_PAIR", "X5_PAIR", "X6_PAIR"]
+    assert pair[0][1:5] == ["PTAIL", "PINP", "PXA", "0"]
+    assert pair[1][1:5] == ["PXB", "PINN", "PTAIL", "0"]
+    assert pair[4][1:5] == ["0", "PCLK", "PTAIL", "0"]
+    assert "ad=0.475p" in pair[0]
+
+
+def test_input_pair_with_two_drains_on_one_side_fails():
+    text = (CASES / "model_cells_extracted.spice").read_text().replace("X2 xa INP", "X2 xc INP")
+    with pytest.raises(SimulationError):
+        parameters.input_pair(text)
 
 
 def test_appended_tables_split_and_garbled_row_fails(tmp_path):
