@@ -8,8 +8,8 @@
 * Clock buffer
 * ==============================================================================
 
-* The long-channel second stage sets 0.45 ns from CKC to CLKI at tt
-* (0.6 ns at slow_cold) on both edges. The comparator therefore resets late
+* The long-channel second stage sets 0.34 ns from CKC to CLKI at tt
+* (0.52 ns at slow_cold) with the drawn wiring. The comparator therefore resets late
 * and the DAC settles in the low phase of the clock.
 XB1N  CLK1  CKC   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u         $ minimum, light load on the kit buffer
 XB1P  CLK1  CKC   AVDD AVDD sg13_lv_pmos w=0.6u  l=0.13u

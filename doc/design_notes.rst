@@ -279,6 +279,31 @@ before the change (1 mV steps).
 Note that longer channels give a lower threshold in sg13_lv: 5u/0.54u drew
 about five times the current per unit W/L of 1u/0.13u at 0.6 V.
 
+**Delay of 2.65 ns at slow_cold on the first drawn comparator.** The drawn
+wiring came out far above the schematic's estimates: 3.4 to 4.7 fF on CLK1
+to CLK3 against 0.5 fF, 13 fF on CLKI against 3 fF and 16 fF on OA and OB
+against 1.5 fF (extracted, ``signoff sim signoff/nitsar_comparator.toml
+comparator --corner slow_cold``). CKC to CLKI took 0.95 ns against 0.53 ns
+on the schematic, and CLKI to SETA 1.21 ns against 0.79 ns. With the
+capacitance of the clock nets taken out of that netlist by hand the delay
+was 1.95 ns, and with that of OA and OB taken out 2.17 ns. The layout was
+reworked in three steps (section 9), which gave 2.48, 2.00 and 1.99 ns.
+XB2N and XB2P then went from l=1u to l=0.3u, so that the buffer keeps its
+delay with the drawn wiring, 0.52 ns from CKC to CLKI at slow_cold and
+0.34 ns at tt. The comparator then takes 1.93 ns at slow_cold. A wider
+XB3 and XB4 left the time from CLKI to SETA unchanged, so they were kept.
+
+**comparator_delay_target missed at slow_cold.** The extracted comparator
+takes 1.20, 1.93 and 0.96 ns at tt, slow_cold and fast_hot (``signoff sim
+signoff/nitsar.toml comparator --corner CORNER --samples 0``), against the
+project's 1.8 ns. The specification's 2 ns holds at every corner. Of the
+1.93 ns, 0.52 ns is the clock buffer, 1.10 ns the StrongARM up to SETA and
+0.31 ns the set driver, against 0.53, 0.79 and 0.16 ns on the schematic.
+The attempts are the four layouts and the buffer change above. The rest
+sits in the drawn capacitance of OA, OB, XA, XB and TAIL (10.6 to 16.4 fF
+each), which a stronger tail would cut at the cost of the offset budget.
+The row is left unmet at 1.93 ns.
+
 6. Behavioural model
 ====================
 
@@ -370,3 +395,92 @@ NITSAR_SDC. The platform also takes ABC's clock period from the first
 **Tracks off the cell grid.** The platform's track pitches miss the cell
 grid, so flow/tracks.tcl sets 0.48 um in x and 0.42 um in y on Metal1 to
 Metal5, and flow/fastroute.tcl a layer adjustment of 0.3.
+
+9. Comparator layout
+====================
+
+layout/nitsar_comparator.py draws the comparator in three rows between four
+channels of horizontal Metal3 tracks. The input pair is one row of eighteen
+fingers of 2.5 um, eight two-finger units ABBAABBA with the drains inside
+and one dummy finger at each end, whose gate is on VSS and whose sides are
+both on TAIL. XA and XB then have four drains each, of 0.475 um2 area and
+2.88 um perimeter a finger in the extraction. The NMOS row above holds XM3,
+XM0 and XM4, and the PMOS row above that XM5, XM7 and XM9 on the left and
+their mirror images on the right, so every net of the core has its mirror
+net at the mirrored place. The first inverters of the latch sit beside the
+core, mirrored too, and each side carries its own set or reset drivers, so
+that only CMP and CMP_B cross the core. The clock buffer is placed on the
+left and the keepers on the right. Each inverter beside the core shares one
+poly gate between its NMOS and PMOS, contacted in the gap beside it, so its
+nets stay in the middle channel. Metal4 feeds join the tracks of a net
+across channels. A substrate tie ring surrounds the cell, and every port is
+labelled on metal in the top cell. INP and INN run only in the channel
+below the input row, between VSS tracks, away from the clock and the X and
+O nodes.
+
+The schematic says what is drawn. Each input device is four instances of
+w=5u ng=2 a side with the two dummies, which LVS matches after it merges
+the fingers and drops the shorted dummies. XM0, XM3 to XM6, XB4N and XB4P
+carry ng=2 as drawn. The estimated wire loads were removed.
+
+The results of one ``signoff run signoff/nitsar_comparator.toml`` (SIGNOFF
+PASS, extracted) are given in the following table. The node figures are
+printed by measure/node_balance.py from the simulated netlist, and count
+every extracted capacitor on the node, the one between the pair included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 16 18
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - comparator_delay, ns (at most 2)
+     - 1.20
+     - 1.93
+     - 0.96
+   * - XA and XB wiring, fF
+     - 11.27, 11.20
+     -
+     -
+   * - OA and OB wiring, fF
+     - 10.77, 10.63
+     -
+     -
+   * - Area, um2
+     - 1888
+     -
+     -
+   * - Wiring capacitance, fF
+     - 109.8
+     -
+     -
+
+The offset of the drawn comparator was not measured.
+
+**Wrong decision at +2 mV.** The first extraction put 1.66 fF between CLKI
+and OA against 0.37 fF to OB, because the OA track ran beside the CLKI track
+in the top channel. OB fell first for +2 mV and comparator_delay found no
+rising CMP at tt. Each X and O track now has its twin of equal length and
+equal neighbours, and a VSS, TAIL or AVDD shield track runs beside the X and
+O tracks and the inputs, which then gave 0.04 fF between XA and XB and 0.002 fF
+between OA and OB.
+
+**Shields and crossings slowed the decision.** That layout took 2.65 ns at
+slow_cold. The buffer and latch nets each ran through all three channels on
+Metal4 feeds up to 17 um long. The inverters beside the core now share a
+poly gate across the middle channel and keep their nets in it (2.48 ns).
+SETA then crossed the core at 8.7 fF from a 0.5u pull-up, so the latch was
+split and CMP, driven by 1u devices, crosses instead. OA and OB had 2 fF of
+coupling to each other and 3.5 fF to AVDD, so they and CMP and CMP_B keep
+an empty slot from each other and from their shields (1.99 ns with XB2 at
+l=0.4u).
+
+**Via2 and Metal2 space at the O stubs.** The drains of XM3 and XM5 met
+their track 0.26 um apart. XM5 to XM10 are placed 0.75 um further out.
+
+**Via2 width at the clock buffer.** The long-channel PCells of the two kinds
+place their strips 0.06 um apart, so two Via2 overlapped. Each PMOS of a
+column is moved so that its drain lies over the NMOS drain.
+

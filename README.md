@@ -181,9 +181,9 @@ Two commands do all set-up and checking:
 
 ```
 make        # installs the Python packages, builds the logic for d_cosim and
-            # the switch GDS, and converts 16 levels at tt
-make test   # pytest, then signoff run on signoff/nitsar.toml and
-            # signoff/nitsar_switch.toml
+            # the switch and comparator GDS, and converts 16 levels at tt
+make test   # pytest, then signoff run on signoff/nitsar.toml,
+            # signoff/nitsar_switch.toml and signoff/nitsar_comparator.toml
 ```
 
 The Python code needs numpy, scipy, pytest and matplotlib
@@ -206,6 +206,7 @@ signoff`.
 | circuit/nitsar_comparator.spice | StrongARM comparator, SR latch, clock buffer         |
 | circuit/nitsar_decap.spice      | MOS decoupling capacitor on VREF                     |
 | layout/nitsar_switch.py         | klayout.db script of the drawn switch pair           |
+| layout/nitsar_comparator.py     | klayout.db script of the drawn comparator            |
 | layout/plot_switch.py           | generates doc/nitsar_switch_layout.png from the GDS  |
 | rtl/nitsar_sar_core.sv          | clock-gated SAR register and DAC control             |
 | rtl/nitsar_sar.sv               | logic top with the CKC clock gate, for synthesis     |
