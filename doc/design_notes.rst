@@ -459,6 +459,15 @@ every extracted capacitor on the node, the one between the pair included.
 
 The offset of the drawn comparator was not measured.
 
+**Top-plate capacitance.** The drawn input wiring carries 5.5 fF on INP and
+5.3 fF on INN, mostly to the VSS tracks beside it. The model bench at tt
+(``signoff sim signoff/nitsar.toml model --corner tt --samples 0``, switch
+and comparator extracted) gives top_cap_ff 2197.9 against 2190.0 with the
+schematic comparator, and dac_gain 0.9657 against 0.9695, which is 3.55% of
+Cp/Ct against the 3.5% of the range budget. Its comparator noise estimate is
+248 uV against 296 uV, because the drawn X and TAIL capacitance lengthens
+the integration from 91 to 136 ps, and sndr_dbfs is 55.37 against 55.20.
+
 **Wrong decision at +2 mV.** The first extraction put 1.66 fF between CLKI
 and OA against 0.37 fF to OB, because the OA track ran beside the CLKI track
 in the top channel. OB fell first for +2 mV and comparator_delay found no
