@@ -8,7 +8,7 @@ CONFIG    := signoff/nitsar.toml
 CONFIGS   := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 COSIM     := build/rtl/nitsar_cosim.vvp
 RTL       := rtl/nitsar_sar_core.sv
-GDS       := build/layout/nitsar_switch.gds build/layout/nitsar_dac.gds
+GDS       := build/layout/nitsar_switch.gds build/layout/nitsar_dac.gds build/layout/nitsar_comparator.gds
 KIT_CELLS := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_udp.v sg13g2_stdcell.v)
 PACKAGES  := build/packages.stamp
 BENCH     ?= levels
@@ -20,7 +20,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 all: build convert
 
-build: $(PACKAGES) $(COSIM) circuit/nitsar_dac.spice $(GDS)
+build: $(PACKAGES) $(COSIM) circuit/nitsar_dac.spice $(GDS) $(CMP_GDS)
 
 # ==============================================================================
 # Python packages
@@ -65,6 +65,8 @@ plots: $(GDS) $(PACKAGES) layout/plot_layout.py doc/plots.py
 		-rd png=doc/nitsar_switch_layout.png -rd width=1200 -rd height=640
 	$(KLAYOUT) -zz -r layout/plot_layout.py -rd gds=build/layout/nitsar_dac.gds \
 		-rd png=doc/nitsar_dac_layout.png -rd width=800 -rd height=560 -rd layers=1,8,10,30,36,67,126
+	$(KLAYOUT) -zz -r layout/plot_layout.py -rd gds=build/layout/nitsar_comparator.gds \
+		-rd png=doc/nitsar_comparator_layout.png -rd width=900 -rd height=650
 	$(PYTHON) doc/plots.py --runs build/signoff/nitsar/spec --doc doc
 
 # ==============================================================================

@@ -138,6 +138,22 @@ def test_unit_size_of_an_extracted_array_skips_the_ring():
         parameters.unit_size(text.replace("TOP", "TOQ"))
 
 
+def test_input_pair_from_an_extracted_netlist():
+    text = (CASES / "model_cells_extracted.spice").read_text()
+    pair = [line.split() for line in parameters.input_pair(text).splitlines()]
+    assert [words[0] for words in pair] == ["X0_PAIR", "X1_PAIR", "X2_PAIR", "X3_PAIR", "X5_PAIR", "X6_PAIR"]
+    assert pair[0][1:5] == ["PTAIL", "PINP", "PXA", "0"]
+    assert pair[1][1:5] == ["PXB", "PINN", "PTAIL", "0"]
+    assert pair[4][1:5] == ["0", "PCLK", "PTAIL", "0"]
+    assert "ad=0.475p" in pair[0]
+
+
+def test_input_pair_with_two_drains_on_one_side_fails():
+    text = (CASES / "model_cells_extracted.spice").read_text().replace("X2 xa INP", "X2 xc INP")
+    with pytest.raises(SimulationError):
+        parameters.input_pair(text)
+
+
 def test_appended_tables_split_and_garbled_row_fails(tmp_path):
     path = tmp_path / "frontend.txt"
     path.write_text(" time v(a)\n 0 1\n 1 2\n time v(a)\n 0 3\n 1 4\n")
