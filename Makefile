@@ -20,7 +20,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 all: build convert
 
-build: $(PACKAGES) $(COSIM) circuit/nitsar_dac.spice $(GDS) $(CMP_GDS)
+build: $(PACKAGES) $(COSIM) circuit/nitsar_dac.spice $(GDS)
 
 # ==============================================================================
 # Python packages
