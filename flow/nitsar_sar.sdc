@@ -22,8 +22,9 @@ set_timing_derate -late  1.05
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 
-# Group 7 drivers present about 10 um of gate, the others less.
-set_load 0.015 [get_ports {DP[*] DN[*]}]
+# A group 7 driver takes 33 fC for a 1.2 V input step at tt, about 28 fF,
+# and the others less.
+set_load 0.028 [get_ports {DP[*] DN[*]}]
 set_load 0.010 [get_ports {DOUT[*] DONE}]
 set_load 0.005 [get_ports CKC]
 
