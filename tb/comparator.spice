@@ -42,11 +42,10 @@ XDRN 0 0 DVDD 0 DVDD 0 DVDD 0 DVDD 0 DVDD 0 DVDD 0 DVDD
 XDACP INP BP0 BP1 BP2 BP3 BP4 BP5 BP6 BP7 BP8 BP9 BP10 BP11 BP12 BP13 BP14 0 nitsar_dac
 XDACN INN BN0 BN1 BN2 BN3 BN4 BN5 BN6 BN7 BN8 BN9 BN10 BN11 BN12 BN13 BN14 0 nitsar_dac
 
-* estimated top-plate loads
-XLSP INP 0 cparasitic c=25f   $ off switch and its dummy
+* off switch and its dummy, estimated
+* The top-plate wiring is the drawn DAC's own and needs no estimate.
+XLSP INP 0 cparasitic c=25f
 XLSN INN 0 cparasitic c=25f
-XLWP INP 0 cparasitic c=15f   $ top-plate wiring
-XLWN INN 0 cparasitic c=15f
 
 * ==============================================================================
 * Top-plate levels
