@@ -22,9 +22,13 @@ set_timing_derate -late  1.05
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 
-# A group 7 driver takes 33 fC for a 1.2 V input step at tt, about 28 fF,
-# and the others less.
-set_load 0.028 [get_ports {DP[*] DN[*]}]
+# Driver gate charge for a 1.2 V step at tt, and 2 fF of wire to each
+set_load 0.004 [get_ports {DP[0] DP[1] DP[2] DP[3] DP[4] DN[0] DN[1] DN[2] DN[3] DN[4]}]
+set_load 0.005 [get_ports {DP[5] DP[6] DN[5] DN[6]}]
+set_load 0.007 [get_ports {DP[7] DP[8] DN[7] DN[8]}]
+set_load 0.010 [get_ports {DP[9] DP[10] DN[9] DN[10]}]
+set_load 0.017 [get_ports {DP[11] DP[12] DN[11] DN[12]}]
+set_load 0.030 [get_ports {DP[13] DP[14] DN[13] DN[14]}]
 set_load 0.010 [get_ports {DOUT[*] DONE}]
 set_load 0.005 [get_ports CKC]
 
