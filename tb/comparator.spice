@@ -75,7 +75,11 @@ VCLK CLKS 0 PWL(0 0
 + {rise2}              0     {rise2 + tedge}              {vdd}
 + {rise2 + tclk/2}     {vdd} {rise2 + tclk/2 + tedge}     0)
 RCLK CLKS CLK 50
-XBCK CKC CLK DVDD 0 sg13g2_buf_2
+
+* CKC as the macro makes it, through the CLK input buffer and the kit clock
+* gate, held enabled
+XBCK CLK_BUF CLK DVDD 0 sg13g2_buf_4
+XGCK CKC CLK_BUF DVDD DVDD 0 sg13g2_lgcp_1
 
 * ==============================================================================
 * Comparator and its load
