@@ -8,13 +8,13 @@
 * Clock buffer
 * ==============================================================================
 
-* The long-channel second stage sets 0.34 ns from CKC to CLKI at tt
-* (0.52 ns at slow_cold) with the drawn wiring. The comparator therefore resets late
-* and the DAC settles in the low phase of the clock.
+* The long-channel second stage sets 0.41 ns from CKC to CLKI at tt
+* (0.59 ns at slow_cold, extracted). The comparator therefore resets late and
+* the DAC settles in the low phase of the clock.
 XB1N  CLK1  CKC   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u         $ minimum, light load on the kit buffer
 XB1P  CLK1  CKC   AVDD AVDD sg13_lv_pmos w=0.6u  l=0.13u
-XB2N  CLK2  CLK1  VSS  VSS  sg13_lv_nmos w=0.15u l=0.3u          $ delay stage, L sets the delay with the drawn wiring
-XB2P  CLK2  CLK1  AVDD AVDD sg13_lv_pmos w=0.6u  l=0.3u          $ four times the NMOS for equal edge delays
+XB2N  CLK2  CLK1  VSS  VSS  sg13_lv_nmos w=0.15u l=0.6u          $ delay stage, L sets the delay with the drawn wiring
+XB2P  CLK2  CLK1  AVDD AVDD sg13_lv_pmos w=0.6u  l=0.6u          $ four times the NMOS for equal edge delays
 XB3N  CLK3  CLK2  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u         $ restores a sharp edge
 XB3P  CLK3  CLK2  AVDD AVDD sg13_lv_pmos w=0.6u  l=0.13u
 XB4N  CLKI  CLK3  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=2    $ drives the tail and four reset gates
@@ -25,7 +25,7 @@ XB4P  CLKI  CLK3  AVDD AVDD sg13_lv_pmos w=2u    l=0.13u ng=2
 * ==============================================================================
 
 * tail
-XM0   TAIL  CLKI  VSS  VSS  sg13_lv_nmos w=1.5u  l=0.13u ng=2    $ weak tail keeps gain ahead of M3/M4, yet 1.8 ns at ss, 1.08 V, 125 C
+XM0   TAIL  CLKI  VSS  VSS  sg13_lv_nmos w=1.5u  l=0.13u ng=2    $ weak tail keeps gain ahead of M3/M4, yet 1.85 ns extracted at ss, 1.08 V, 125 C
 
 * input pair
 * Each side is 20u/0.2u, 4 um2 for 10 mV offset at 3 sigma with the latch

@@ -311,7 +311,16 @@ project's 1.8 ns. The specification's 2 ns holds at every corner. Of the
 The attempts are the four layouts and the buffer change above. The rest
 sits in the drawn capacitance of OA, OB, XA, XB and TAIL (10.6 to 16.4 fF
 each), which a stronger tail would cut at the cost of the offset budget.
-The row is left unmet at 1.93 ns.
+The row was left unmet at 1.93 ns.
+
+**comparator_delay_target met on the compact layout.** The redrawn layout of
+section 9 carries 5.7 to 11.4 fF on those nodes. XB2N and XB2P went back
+from l=0.3u to l=0.6u, which restores the buffer's delay to 0.41 ns from CKC
+to CLKI at tt and 0.59 ns at slow_cold, near the 0.5 ns of section 3. The
+extracted comparator then takes 1.13, 1.77 and 0.93 ns at tt, slow_cold and
+fast_hot (``signoff sim signoff/nitsar.toml comparator --corner
+tt,slow_cold,fast_hot --samples 0 -j 2``). With l=1u the buffer took 0.92 ns
+at slow_cold on an early draft of that layout, and the comparator 2.21 ns.
 
 6. Behavioural model
 ====================
@@ -531,38 +540,49 @@ from 0.024 to 0.083 LSB against 0.037 LSB at tt without mismatch.
 **Bench without a supply.** The sign-off refused dac_weights because the deck
 never uses vdd, which the corners set. The array has no supply, and the row
 says so in its reason.
-=======
 9. Comparator layout
 ====================
 
-layout/nitsar_comparator.py draws the comparator in three rows between four
-channels of horizontal Metal3 tracks. The input pair is one row of eighteen
-fingers of 2.5 um, eight two-finger units ABBAABBA with the drains inside
-and one dummy finger at each end, whose gate is on VSS and whose sides are
-both on TAIL. XA and XB then have four drains each, of 0.475 um2 area and
-2.88 um perimeter a finger in the extraction. The NMOS row above holds XM3,
-XM0 and XM4, and the PMOS row above that XM5, XM7 and XM9 on the left and
-their mirror images on the right, so every net of the core has its mirror
-net at the mirrored place. The first inverters of the latch sit beside the
-core, mirrored too, and each side carries its own set or reset drivers, so
-that only CMP and CMP_B cross the core. The clock buffer is placed on the
-left and the keepers on the right. Each inverter beside the core shares one
-poly gate between its NMOS and PMOS, contacted in the gap beside it, so its
-nets stay in the middle channel. Metal4 feeds join the tracks of a net
-across channels. A substrate tie ring surrounds the cell, and every port is
-labelled on metal in the top cell. INP and INN run only in the channel
-below the input row, between VSS tracks, away from the clock and the X and
-O nodes.
+layout/nitsar_comparator.py draws the comparator in three rows with
+horizontal Metal3 tracks in four channels, C0 below the input row, C1 above
+it, C2 between the NMOS and PMOS rows and C3 above the PMOS row. The input
+pair is one row of eighteen fingers of 2.5 um, eight two-finger units
+ABBAABBA with the drains inside and one dummy finger at each end, whose gate
+is on VSS and whose sides are both on TAIL. XA and XB then have four drains
+each. INP and INN run in C0 only, and the dummy gates go down to the tie ring
+on Metal1, so no VSS track runs beside the inputs. TAIL, XA and XB run in C1.
+The tail XM0 sits in the middle of the NMOS row, turned over so that TAIL
+stays in C1 and its gate comes up into C2. The cross pair is drawn as two
+columns beside it, XM3 under XM5 and XM4 under XM6, each pair of devices on
+one poly gate across C2, and the reset devices follow in the PMOS row. The
+first inverters of the latch and the clock buffer stand in columns on the
+left, the latch drivers and keepers on the right. CMP and CMP_B cross the
+core in C3, away from the supplies. The NMOS sources of the columns go down
+to a Metal1 bus on each side that ends on the substrate tie ring around the
+cell. Every port is labelled on metal in the top cell.
+
+Each track runs from its first tap to its last, and no track is drawn as a
+shield. The X and O nets are mirrored about the centre line. OA and OB each
+run from their own latch inverter to the gate of the opposite column, so
+they overlap only over the middle 2.4 um. In C2 each O track lies next to
+the other and to one X track of its own side, and XA and XB have a second
+track each so that both O tracks see the same neighbours. The two TAIL
+tracks of C1 do the same for XA and XB. Metal4 feeds join the tracks of XA,
+XB, CLKI, CMP and CMP_B across channels.
 
 The schematic says what is drawn. Each input device is four instances of
 w=5u ng=2 a side with the two dummies, which LVS matches after it merges
 the fingers and drops the shorted dummies. XM0, XM3 to XM6, XB4N and XB4P
-carry ng=2 as drawn. The estimated wire loads were removed.
+carry ng=2 as drawn, and XB2N and XB2P have l=0.6u (section 5).
 
-The results of one ``signoff run signoff/nitsar_comparator.toml`` (SIGNOFF
-PASS, extracted) are given in the following table. The node figures are
-printed by measure/node_balance.py from the simulated netlist, and count
+The figures below are from the extracted comparator. The delays come from
+``signoff sim signoff/nitsar.toml comparator --corner tt,slow_cold,fast_hot
+--samples 0 -j 2`` (comparator and DAC extracted), the stage delays from a
+copy of that run's deck with measurements of CLKI and SETA added, and the
+node figures from measure/node_balance.py on the run's netlist. They count
 every extracted capacitor on the node, the one between the pair included.
+The last two rows come from ``signoff run signoff/nitsar_comparator.toml``
+(SIGNOFF PASS, with comparator_delay of 1.13, 1.77 and 0.93 ns).
 
 .. list-table::
    :header-rows: 1
@@ -572,60 +592,197 @@ every extracted capacitor on the node, the one between the pair included.
      - tt
      - slow_cold
      - fast_hot
-   * - comparator_delay, ns (at most 2)
-     - 1.20
-     - 1.93
-     - 0.96
-   * - XA and XB wiring, fF
-     - 11.27, 11.20
+   * - comparator_delay, ns (at most 2, project 1.8)
+     - 1.13
+     - 1.77
+     - 0.93
+   * - CKC to CLKI, ns
+     - 0.41
+     - 0.59
+     - 0.33
+   * - CLKI to SETA at +2 mV, ns
+     - 0.56
+     - 0.93
+     - 0.47
+   * - XA and XB, fF
+     - 8.40, 8.39
      -
      -
-   * - OA and OB wiring, fF
-     - 10.77, 10.63
+   * - OA and OB, fF
+     - 5.67, 5.71
+     -
+     -
+   * - TAIL, fF
+     - 11.43
+     -
+     -
+   * - INP and INN, fF
+     - 3.69, 3.08
      -
      -
    * - Area, um2
-     - 1888
+     - 1332.7
      -
      -
    * - Wiring capacitance, fF
-     - 109.8
+     - 66.1
      -
      -
 
-The offset of the drawn comparator was not measured.
+The cell is 45.9 x 29.1 um, against 51.4 x 36.8 um (1888 um2, 109.8 fF of
+wiring) for the first layout. Of the slow_cold delay, 0.59 ns is the clock
+buffer, 0.93 ns the StrongARM up to SETA and 0.25 ns the set driver, against
+0.52, 1.10 and 0.31 ns on the first layout. XA to XB differs by 0.008 fF and
+OA to OB by -0.046 fF. Spacing the C1 tracks 0.9 um apart in place of
+0.3 um took the coupling between XA and TAIL only from 4.66 to 3.85 fF, so
+most of it lies in the input row itself. INP carries 0.6 fF more than INN,
+mostly to VSS (2.26 against 1.53 fF). Its track is the further one from the
+row, and its stubs cross the INN track. The offset of the drawn comparator
+was not measured.
 
-**Top-plate capacitance.** The drawn input wiring carries 5.5 fF on INP and
-5.3 fF on INN, mostly to the VSS tracks beside it. The model bench at tt
-(``signoff sim signoff/nitsar.toml model --corner tt --samples 0``, switch
-and comparator extracted) gives top_cap_ff 2197.9 against 2190.0 with the
-schematic comparator, and dac_gain 0.9657 against 0.9695, which is 3.55% of
-Cp/Ct against the 3.5% of the range budget. Its comparator noise estimate is
-248 uV against 296 uV, because the drawn X and TAIL capacitance lengthens
-the integration from 91 to 136 ps, and sndr_dbfs is 55.37 against 55.20.
+**Top-plate capacitance.** The model bench (``signoff sim signoff/nitsar.toml
+model --corner tt,fast_hot --samples 0 -j 2``, switch, DAC and comparator
+extracted) gives the figures below, with Cp/Ct taken as 1/dac_gain - 1. The
+columns for the schematic comparator come from the same command on a copy
+of signoff/nitsar.toml without the comparator's layout key, in the same
+work tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - fast_hot
+     - tt, schematic comparator
+     - fast_hot, schematic comparator
+   * - dac_gain
+     - 0.96696
+     - 0.96389
+     - 0.96826
+     - 0.96530
+   * - top_cap_ff
+     - 2335.6
+     - 2132.5
+     - 2332.6
+     - 2129.5
+   * - Cp/Ct, % (at most 3.5)
+     - 3.42
+     - 3.75
+     - 3.28
+     - 3.60
+
+The drawn comparator adds 0.14% at tt and 0.15% at fast_hot to Cp/Ct,
+against about 0.4% for the first layout. The budget of 3.5% is met at tt and
+missed at fast_hot by 0.25%. It is missed there by 0.10% with the schematic
+comparator too, so the miss does not come from the drawn wiring alone. Note
+that section 8 gives 3.46% at fast_hot with the schematic comparator, from
+an earlier run, and the cause of the difference was not looked into. The
+comparator noise estimate is 267 uV at tt and 352 uV at fast_hot, against
+293 and 379 uV with the schematic comparator, and sndr_dbfs is 55.42 and
+55.25.
 
 **Wrong decision at +2 mV.** The first extraction put 1.66 fF between CLKI
 and OA against 0.37 fF to OB, because the OA track ran beside the CLKI track
 in the top channel. OB fell first for +2 mV and comparator_delay found no
-rising CMP at tt. Each X and O track now has its twin of equal length and
-equal neighbours, and a VSS, TAIL or AVDD shield track runs beside the X and
-O tracks and the inputs, which then gave 0.04 fF between XA and XB and 0.002 fF
-between OA and OB.
+rising CMP at tt. Each X and O track was then given a twin of equal length
+and equal neighbours, and shield tracks ran beside the X and O tracks and
+the inputs, which gave 0.04 fF between XA and XB and 0.002 fF between OA and
+OB.
 
 **Shields and crossings slowed the decision.** That layout took 2.65 ns at
 slow_cold. The buffer and latch nets each ran through all three channels on
-Metal4 feeds up to 17 um long. The inverters beside the core now share a
-poly gate across the middle channel and keep their nets in it (2.48 ns).
+Metal4 feeds up to 17 um long. The inverters beside the core then shared a
+poly gate across the middle channel and kept their nets in it (2.48 ns).
 SETA then crossed the core at 8.7 fF from a 0.5u pull-up, so the latch was
 split and CMP, driven by 1u devices, crosses instead. OA and OB had 2 fF of
-coupling to each other and 3.5 fF to AVDD, so they and CMP and CMP_B keep
-an empty slot from each other and from their shields (1.99 ns with XB2 at
-l=0.4u).
+coupling to each other and 3.5 fF to AVDD, so they and CMP and CMP_B were
+given an empty slot from each other and from their shields (1.99 ns with XB2
+at l=0.4u).
 
 **Via2 and Metal2 space at the O stubs.** The drains of XM3 and XM5 met
-their track 0.26 um apart. XM5 to XM10 are placed 0.75 um further out.
+their track 0.26 um apart. XM5 to XM10 were placed 0.75 um further out.
 
 **Via2 width at the clock buffer.** The long-channel PCells of the two kinds
 place their strips 0.06 um apart, so two Via2 overlapped. Each PMOS of a
 column is moved so that its drain lies over the NMOS drain.
 
+**First layout mostly empty.** Its tracks ran nearly the whole width of the
+cell whatever the span of their taps, and the nets ran through three
+channels with shield tracks beside them. XA, XB, OA, OB and TAIL carried
+10.6 to 16.4 fF each, INP and INN 5.5 and 5.3 fF, and comparator_delay_target
+was missed at 1.93 ns at slow_cold. The redrawn layout runs each track from
+its first tap to its last, draws no shield, keeps the cross pair's drains
+and gates in C2 as two columns and the X nets in C1 and C2 only.
+
+**Metal2 of the tail met the X stubs.** The first compact draft took the
+stubs of XM0's TAIL strips down to both TAIL tracks, 0.07 um from the XA
+stubs of the input row's middle units. XM0 now reaches the upper TAIL track
+only, and the stubs of the row's two end strips join the two tracks.
+
+**NW.f at the tie ring.** With the ring 1.5 um beyond the end well taps, the
+NWell came 0.19 um from the ring's P+ tap. The ring now sits 1.6 um out.
+
+**Twins drawn twice as long.** OA and OB are mirror images, but the script
+first gave every pair of twins the union of their spans, so each O track ran
+across both sides. Twins are now widened only where they are not mirror
+images (INP and INN).
+
+**Delay of 2.21 ns at slow_cold on the first compact draft**, with XB2 back
+at l=1u (0.92 ns from CKC to CLKI, 0.99 ns from CLKI to SETA, 0.29 ns from
+SETA to CMP). The steps that followed, each checked with ``signoff sim
+signoff/nitsar.toml comparator --corner slow_cold --samples 0``, are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 15 15
+
+   * - Change
+     - Rise, ns
+     - Fall, ns
+   * - TAIL, XA and XB tracks of C1 two slots apart, VSS of the column NMOS
+       on a Metal1 bus to the ring, CMP and CMP_B in C3 (XB2 at l=1u)
+     - 2.12
+     - 2.05
+   * - CLKI, CMP and CMP_B landings moved into the free ends of C2, AVDD one
+       slot further up
+     - 2.17
+     - 1.98
+   * - XB2 at l=0.6u
+     - 1.91
+     - 1.72
+   * - AVDD next to the X track, reset devices swapped, C2 narrowed, SETA
+       and CMP moved away from AVDD
+     - 1.85
+     - 1.69
+   * - CLKI landing beside both O tracks
+     - 1.80
+     - 1.73
+   * - Long-channel gates narrowed to 0.2 um across C2, C2 margins cut
+     - 1.77
+     - 1.70
+
+**Clock edge kicked OA alone.** With the CLKI feed to XM0's gate landing on
+one short track in the middle of C2, beside the OA track, the extraction put
+0.167 fF between CLKI and OA against 0.081 fF to OB, which no node total
+showed. The rising clock then slowed every decision of +2 mV, and the rise
+at slow_cold took 1.85 ns against 1.69 ns for the fall. The feed now lands
+on two short tracks, one beside each O track (0.168 and 0.166 fF, 1.80 and
+1.73 ns).
+
+**X tracks on one side of the O tracks.** A single C2 track for each X net,
+XA below OA and XB above OB, gave XA 8.14 fF and XB 8.82 fF. The second X
+track was kept.
+
+**Gates joined on Metal2.** Each column device's gate contacted beside its
+own row and joined on Metal2 across C2 left OA at 6.05 fF against 6.03 fF
+with the poly, since the Metal2 then ran beside the column's other stubs,
+and it broke M1.b in 17 places. The shared poly was kept, narrowed to
+0.2 um on the long-channel columns.
+
+**Wiring that sets the delay.** In copies of the slow_cold run with the
+extracted capacitors of some nets deleted by hand, outside the project's
+benches, the rise at slow_cold fell from 1.91 ns by 0.22 ns without those of
+OA and OB, 0.14 ns without the four SET nets, 0.09 ns without XA and XB,
+0.07 ns without CMP and CMP_B and 0.02 ns without TAIL.

@@ -14,8 +14,8 @@ DEVICES = {         # kind    w        l        ng   drain     gate      source
     # clock buffer
     "XB1N":        ("nmos",  "0.3u",  "0.13u", 1,   "CLK1",   "CKC",    "VSS"),
     "XB1P":        ("pmos",  "0.6u",  "0.13u", 1,   "CLK1",   "CKC",    "AVDD"),
-    "XB2N":        ("nmos",  "0.15u", "0.3u",  1,   "CLK2",   "CLK1",   "VSS"),
-    "XB2P":        ("pmos",  "0.6u",  "0.3u",  1,   "CLK2",   "CLK1",   "AVDD"),
+    "XB2N":        ("nmos",  "0.15u", "0.6u",    1,   "CLK2",   "CLK1",   "VSS"),
+    "XB2P":        ("pmos",  "0.6u",  "0.6u",    1,   "CLK2",   "CLK1",   "AVDD"),
     "XB3N":        ("nmos",  "0.3u",  "0.13u", 1,   "CLK3",   "CLK2",   "VSS"),
     "XB3P":        ("pmos",  "0.6u",  "0.13u", 1,   "CLK3",   "CLK2",   "AVDD"),
     "XB4N":        ("nmos",  "1u",    "0.13u", 2,   "CLKI",   "CLK3",   "VSS"),
@@ -56,49 +56,52 @@ PAIR = ("nmos", "2.5u", "0.2u")
 UNITS = "ABBAABBA"
 UNIT_NETS = {"A": ("XA", "INP"), "B": ("XB", "INN")}
 
-# Core rows from the middle outwards. The left half is drawn mirrored.
-CORE_NMOS = {"middle": "XM0", "left": ["XM3"], "right": ["XM4"]}
-CORE_PMOS = {"middle": "ntap", "left": ["gap 0.75", "XM5", "XM7", "XM9", "ntap"],
-             "right": ["gap 0.75", "XM6", "XM8", "XM10", "ntap"]}
+# ==============================================================================
+# Floor plan
+# ==============================================================================
 
-# Columns beside the core, the NMOS below and the PMOS above, from the middle
-# outwards. An inverter's two devices share one poly gate across C2, which is
-# contacted in the gap on its source side, so the buffer and latch nets stay
-# in C2. The latch is split like the core, each side with its own set or
-# reset drivers, so that only CMP and CMP_B cross the core.
+# Columns from the middle outwards, the NMOS of each in the lower row and the
+# PMOS in the upper row. A column's two devices share one poly gate across
+# C2, contacted in the gap on its inner side, and a long-channel gate narrows
+# to NECK there. The cross pair is a column on each side of the tail. The
+# latch inverters and the clock buffer sit beyond the reset devices, and the
+# keepers end the right side.
+CORE_LEFT = [("XM3", "XM5")]
+CORE_RIGHT = [("XM4", "XM6")]
+RESET_LEFT = ["XM9", "XM7"]
+RESET_RIGHT = ["XM10", "XM8"]
 BUFFER = ["XI1", "XJ1", (None, "XDAP"), ("XDAN", None), "XB4", "XB3", "XB2", "XB1"]
 LATCH = ["XI2", "XJ2", ("XDBN", None), (None, "XDBP"), "XK1", "XK2"]
 
-# ==============================================================================
-# Channels
-# ==============================================================================
-
 # Horizontal Metal3 tracks by net, as slots of 0.6 um counted away from the
-# row below (C0 counts down from the input row). Nets of one slot must not
-# overlap. Each X and O track has its twin at the same length, either in its
-# own slot or mirrored in one slot. Shield tracks on TAIL, VSS or AVDD run
-# beside the X, O and input tracks over the length of the O or input tracks.
-# OA and OB keep an empty slot between them and their shields, because they
-# move apart while the latch regenerates, and so do CMP and CMP_B.
+# row below (C0 counts down from the input row). C0 and C1 lie below and
+# above the input row, C2 between the NMOS and PMOS rows and C3 above them.
+# Nets of one slot must not overlap. A net with slots by side (-1 left of
+# the core, 0 in it, 1 right of it) gets a track on each. XA and XB take both
+# sides of one slot, twice in C2 so that OA and OB see the same neighbours,
+# and the two TAIL tracks of C1 do the same for XA and XB. The CLKI feed to
+# the tail's gate lands on two short tracks in the middle of C2, one beside
+# each O track, because a single one kicked OA alone on the clock edge and
+# slowed every decision of one sign.
 CHANNELS = {
-    "C0": {"VSS": [0, 3], "INP": 1, "INN": 2},
-    "C1": {"TAIL": [0, 3, 9], "XA": 1, "XB": 2, "OA": 5, "OB": 7, "CLKI": 10},
-    "C2": {"VSS": 0, "TAIL": 1, "XA": 2, "XB": 2, "OA": 3, "OB": 3, "AVDD": 5, "CLKI": 6, "CMP": 7, "CMP_B": 9,
-           "CKC": 1, "CLK1": 2, "CLK2": 3, "CLK3": 1,
-           "SETA": 1, "SETB": 1, "SETA_B": 2, "SETB_B": 2},
-    "C3": {"CLKI": 0, "AVDD": [2, 8], "OA": 4, "OB": 6},
+    "C0": {"INN": 0, "INP": 2},
+    "C1": {"TAIL": [0, 6], "XA": 2, "XB": 4, "VSS": 7},
+    "C2": {"XA": [0, 3], "XB": [0, 3], "OA": 1, "OB": 2, "AVDD": 4,
+           "CLKI": {-1: 0, 0: [0, 3]}, "CMP": {-1: 0, 1: 2}, "CMP_B": {-1: 0, 1: 0}, "CKC": 0,
+           "SETA": 1, "SETB": 0, "SETA_B": 2, "SETB_B": 1, "CLK3": 1, "CLK2": 2, "CLK1": 3},
+    "C3": {"CLKI": 0, "CMP_B": 3, "CMP": 6},
 }
 TWINS = [("XA", "XB"), ("OA", "OB"), ("INP", "INN")]
-SHIELDS = {("C0", "VSS"): "INP", ("C1", "TAIL"): "OA", ("C3", "AVDD"): "OA"}
-PORTS = {"INP": "C0", "INN": "C0", "CKC": "C2", "CMP": "C2", "AVDD": "C2"}
+PORTS = {"INP": "C0", "INN": "C0", "CKC": "C2", "CMP": "C3", "AVDD": "C2"}
 
-# Metal4 feeds join a net's tracks across channels. Each is placed at a gate
-# or strip of the device named, so that the X and O feeds are mirrored.
+# Metal4 feeds, at a strip or gate of the device named, join a net's tracks
+# across channels. A VSS feed ends on the tie ring below. CMP and CMP_B cross
+# the core in C3, away from the supplies, on tracks that only feeds reach.
 FEEDS = {
-    "TAIL": [("XM0", 0), ("XM0", 2)],
-    "CLKI": [("XM0", "gate")],
-    "XA": [("XM3", 2)], "XB": [("XM4", 2)],
-    "OA": [("XM3", 1)], "OB": [("XM4", 1)],
+    "XA": [("XM3", 0)], "XB": [("XM4", 0)],
+    "CLKI": [("XM0", "gate"), ("XB4N", 1)],
+    "CMP": [("XDAP", 1), ("XDBN", 1)], "CMP_B": [("XDAN", 1), ("XDBP", 1)],
+    "VSS": [("XM0", 1)],
 }
 
 # ==============================================================================
@@ -115,7 +118,9 @@ SLOT = 0.6
 WIRE = 0.2     # Metal2 stub
 FEED = 0.24    # Metal4 feed
 VIA = 0.19
-REGION = 1.5   # between the core and the buffer or latch columns
+CORE = 1.6     # from the middle to the cross pair columns
+REGION = 0.7   # between the reset devices and the latch columns
+NECK = 0.2
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
@@ -165,6 +170,10 @@ def width(name):
     return trial(name, "Activ")[0].width()
 
 
+def height(kind):
+    return max(um(entry[1]) / entry[3] for entry in DEVICES.values() if entry[0] == kind)
+
+
 # ==============================================================================
 # Pads and gates
 # ==============================================================================
@@ -190,35 +199,32 @@ def gate(fingers, channel, net, edge, up):
         box("GatPoly", finger.left, finger.top if up else finger.bottom, finger.right, near)
     box("GatPoly", min(fingers[0].left, x - 0.15), near, max(fingers[-1].right, x + 0.15), far)
     box("Cont", x - 0.08, near + sign * 0.07, x + 0.08, near + sign * 0.23)
-    (pad_up if up else pad_down)(channel, net, x, near + sign * 0.02)
+    if channel:
+        (pad_up if up else pad_down)(channel, net, x, near + sign * 0.02)
     return x
 
 
-def device(name, x, y, mirror, below, above):
-    """Place one device; S/D go to one channel and the gate to the other.
-
-    An NMOS row takes its gates down and its strips up, a PMOS row the reverse.
-    """
+def device(name, x, y, mirror, strip_channel, gate_channel, strips_up):
+    """Place one device with its strips to one channel and its gate to the other."""
     kind, w, l, ng, drain, gate_net, source = DEVICES[name]
     cell, trans = pcell(kind, {"w": w, "l": l, "ng": ng}, x, y, mirror)
     strips = shapes(cell, trans, "Metal1")
     strips = list(reversed(strips)) if mirror else strips
     for index, strip in enumerate(strips):
         net = drain if index % 2 else source
-        if kind == "nmos":
-            pad_up(above, net, strip.center().x, strip.top)
+        if strips_up:
+            pad_up(strip_channel, net, strip.center().x, strip.top)
         else:
-            pad_down(below, net, strip.center().x, strip.bottom + 0.1)
+            pad_down(strip_channel, net, strip.center().x, strip.bottom + 0.1)
         anchors[name, index] = strip.center().x
-    up = kind == "pmos"
     area = shapes(cell, trans, "Activ")[0]
-    anchors[name, "gate"] = gate(shapes(cell, trans, "GatPoly"), above if up else below, gate_net,
-                                 area.top if up else area.bottom, up)
+    anchors[name, "gate"] = gate(shapes(cell, trans, "GatPoly"), gate_channel, gate_net,
+                                 area.bottom if strips_up else area.top, not strips_up)
     return area
 
 
-def ntap(x, y, height, channel):
-    metal = shapes(*pcell("ntap1", {"w": "1u", "l": f"{height}u"}, x, y), "Metal1")[0]
+def ntap(x, y, tall, channel):
+    metal = shapes(*pcell("ntap1", {"w": "1u", "l": f"{tall}u"}, x, y), "Metal1")[0]
     pad_down(channel, "AVDD", metal.center().x, metal.bottom + 0.1)
 
 
@@ -239,53 +245,34 @@ for index, strip in enumerate(strips):
     unit = (index - 1) // 2
     net = UNIT_NETS[UNITS[unit]][0] if index % 2 == 0 and 0 < index < fingers else "TAIL"
     pad_up("C1", net, strip.center().x, strip.top)
-gate([polys[0]], "C0", "VSS", 0.0, False)
-gate([polys[-1]], "C0", "VSS", 0.0, False)
+links = [strips[0].center().x, strips[-1].center().x]
+
+# The dummy gates go straight down to the tie ring on Metal1, so no VSS
+# track runs beside the inputs.
+dummies = [gate([polys[0]], None, "VSS", 0.0, False), gate([polys[-1]], None, "VSS", 0.0, False)]
 for unit, letter in enumerate(UNITS):
     gate(polys[1 + 2 * unit:3 + 2 * unit], "C0", UNIT_NETS[letter][1], 0.0, False)
 
 # ==============================================================================
-# Core, buffer and latch rows
+# Rows
 # ==============================================================================
 
+def listed(value):
+    if isinstance(value, dict):
+        return [slot for side in value.values() for slot in listed(side)]
+    return value if isinstance(value, list) else [value]
+
+
 def slots(channel):
-    return max(max(value) if isinstance(value, list) else value for value in CHANNELS[channel].values())
+    return max(max(listed(value)) for value in CHANNELS[channel].values())
 
 
 c1_y = pair_height + 1.0
 nmos_y = c1_y + SLOT * slots("C1") + 1.9
-nmos_height = max(um(entry[1]) / entry[3] for entry in DEVICES.values() if entry[0] == "nmos")
-c2_y = nmos_y + nmos_height + 1.0
-pmos_y = c2_y + SLOT * slots("C2") + 1.5
-pmos_height = max(um(entry[1]) / entry[3] for entry in DEVICES.values() if entry[0] == "pmos")
-c3_y = pmos_y + pmos_height + 1.9
+c2_y = nmos_y + height("nmos") + 0.9
+pmos_y = c2_y + SLOT * slots("C2") + 1.0
+c3_y = pmos_y + height("pmos") + 1.9
 CHANNEL_Y = {"C0": -1.9, "C1": c1_y, "C2": c2_y, "C3": c3_y}
-
-
-def core_row(plan, y):
-    """Place a mirrored core row; return its half width."""
-    extent = 0.0
-    if plan["middle"] == "ntap":
-        ntap(-0.5, y, pmos_height, "C2")
-        extent = 0.5
-    else:
-        half = width(plan["middle"]) / 2
-        device(plan["middle"], -half, y, False, "C1", "C2")
-        extent = half
-    for sign, side in ((-1, "left"), (1, "right")):
-        x = extent + GAP
-        for name in plan[side]:
-            if name.startswith("gap"):
-                x += float(name.split()[1])
-                continue
-            if name == "ntap":
-                ntap(sign * x - (1.0 if sign < 0 else 0.0), y, pmos_height, "C2")
-                x += 1.0 + GAP
-                continue
-            area = device(name, sign * x, y, sign < 0, "C1" if y == nmos_y else "C2",
-                          "C2" if y == nmos_y else "C3")
-            x += area.width() + GAP
-    return x - GAP
 
 
 def strips_of(name, x, mirror):
@@ -301,27 +288,42 @@ def column_device(name, x, y, mirror):
     strips = shapes(cell, trans, "Metal1")
     for index, strip in enumerate(reversed(strips) if mirror else strips):
         net = drain if index % 2 else source
-        if kind == "nmos":
+        if kind == "nmos" and net == "VSS":
+            box("Metal1", strip.left, strip.bottom, strip.right, BUS - 0.15)
+            grounds.append(strip.center().x)
+        elif kind == "nmos":
             pad_up("C2", net, strip.center().x, strip.top)
         else:
             pad_down("C2", net, strip.center().x, strip.bottom + 0.1)
+        anchors[name, index] = strip.center().x
     return shapes(cell, trans, "GatPoly")
 
 
 def contact(net, x, y, fingers, reach):
     """Poly bar from the fingers to a contact in the gap, and its Via1."""
     for finger in fingers:
-        box("GatPoly", finger.left, min(finger.top, y), finger.right, max(finger.bottom, y))
-    if fingers:
-        box("GatPoly", min(x - 0.15, fingers[0].left), y - 0.15, max(x + 0.15, fingers[-1].right), y + 0.15)
+        if not finger.bottom <= y <= finger.top:
+            box("GatPoly", finger.left, min(finger.top, y), finger.right, max(finger.bottom, y))
+    box("GatPoly", min(x - 0.15, fingers[0].left), y - 0.15, max(x + 0.15, fingers[-1].right), y + 0.15)
     box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    box("Metal1", x - PAD / 2, y - 0.15, x + PAD / 2, y + reach + 0.15)
+    box("Metal1", x - PAD / 2, min(y, y + reach) - 0.15, x + PAD / 2, max(y, y + reach) + 0.15)
     via("Via1", x, y + reach)
     stubs.append(("C2", net, x, y + reach))
 
 
+def neck(lower, upper):
+    """Poly from an NMOS finger to the PMOS finger above, no wider than it must be."""
+    left, right = max(lower.left, upper.left), min(lower.right, upper.right)
+    middle = (left + right) / 2
+    if right - left >= NECK:
+        left, right = middle - NECK / 2, middle + NECK / 2
+    else:
+        left, right = min(lower.left, upper.left), max(lower.right, upper.right)
+    return db.DBox(left, lower.top, right, upper.bottom)
+
+
 def columns(names, start, sign):
-    """Place buffer or latch columns outwards from start; return the far end.
+    """Place columns outwards from start; return the far end.
 
     The PMOS is moved so that its drain lies over the NMOS drain, since
     long-channel PCells of the two kinds place their strips differently.
@@ -342,13 +344,10 @@ def columns(names, start, sign):
         source = strips_of(present[0], sign * (x + offset[present[0]]), mirror)[0]
         gap_x = source - sign * 0.55
         if lower and upper:
-            joined = [db.DBox(min(n.left, p.left), n.top, max(n.right, p.right), p.bottom)
-                      for n, p in zip(fingers[lower], fingers[upper])]
+            joined = [neck(n, p) for n, p in zip(fingers[lower], fingers[upper])]
             for finger in joined:
                 box("GatPoly", finger.left, finger.bottom, finger.right, finger.top)
-            contact(DEVICES[lower][5], gap_x, bar_y, [], 0.3)
-            box("GatPoly", min(gap_x - 0.15, joined[0].left), bar_y - 0.15,
-                max(gap_x + 0.15, joined[-1].right), bar_y + 0.15)
+            contact(DEVICES[lower][5], gap_x, bar_y, joined, 0.3)
         else:
             name = present[0]
             contact(DEVICES[name][5], gap_x, bar_y, fingers[name], 0.3)
@@ -356,101 +355,126 @@ def columns(names, start, sign):
     return x - GAP
 
 
-core = max(core_row(CORE_NMOS, nmos_y), core_row(CORE_PMOS, pmos_y), row_width / 2)
+# The NMOS sources of the columns go down to a Metal1 bus on each side,
+# which ends on the tie ring.
+BUS = nmos_y - 0.55
+grounds = []
+
+# tail, turned over so that TAIL stays in C1 and CLKI comes up into C2
+half = width("XM0") / 2
+device("XM0", -half, nmos_y, False, "C1", "C2", False)
+
+# cross pair and reset devices, mirrored about the middle
+core = 0.0
+for sign, pair, reset in ((-1, CORE_LEFT, RESET_LEFT), (1, CORE_RIGHT, RESET_RIGHT)):
+    x = columns(pair, CORE, sign) + GAP
+    for name in reset:
+        area = device(name, sign * x, pmos_y, sign < 0, "C2", "C3", False)
+        x += area.width() + GAP
+    core = max(core, x - GAP, row_width / 2)
+ntap(-0.5, pmos_y, height("pmos"), "C2")
+
+# latch and clock buffer columns, with a well tie at each end
 start = core + REGION
 buffer_end = columns(BUFFER, start, -1)
-ntap(-buffer_end - GAP - 1.0, pmos_y, pmos_height, "C2")
+ntap(-buffer_end - GAP - 1.0, pmos_y, height("pmos"), "C2")
 latch_end = columns(LATCH, start, 1)
-ntap(latch_end + GAP, pmos_y, pmos_height, "C2")
+ntap(latch_end + GAP, pmos_y, height("pmos"), "C2")
 extent = max(buffer_end, latch_end) + GAP + 1.0
-
-well_left, well_right = -buffer_end - GAP - 1.31, latch_end + GAP + 1.31
-box("NWell", well_left, pmos_y - 0.31, well_right, pmos_y + pmos_height + 0.31)
+box("NWell", -buffer_end - GAP - 1.31, pmos_y - 0.31, latch_end + GAP + 1.31, pmos_y + height("pmos") + 0.31)
 
 # ==============================================================================
 # Tracks, stubs and feeds
 # ==============================================================================
 
-ring_x = extent + 2.0
+ring_x = extent + 1.6
 ring_y = CHANNEL_Y["C0"] - SLOT * slots("C0") - 2.0
 
 
-def track_ys(channel, net):
+def track_ys(channel, net, side=0):
     value = CHANNELS[channel][net]
+    value = value[side] if isinstance(value, dict) else value
     sign = -1 if channel == "C0" else 1
-    return [CHANNEL_Y[channel] + sign * SLOT * slot for slot in (value if isinstance(value, list) else [value])]
+    return [CHANNEL_Y[channel] + sign * SLOT * slot for slot in listed(value)]
 
 
-# feeds at their anchors; VSS comes down to the ring at both ends
-feeds = {net: [anchors[anchor] for anchor in spots] for net, spots in FEEDS.items()}
-feeds["VSS"] = feeds["AVDD"] = [-extent, extent]
-spans = {}       # (channel, net): [x1, x2]
+def key(channel, net, x):
+    side = (x > 0.5) - (x < -0.5) if isinstance(CHANNELS[channel].get(net), dict) else 0
+    return channel, net, side
+
+
+# Each track runs from its first tap to its last. A feed counts as a tap of
+# its net on its own side of every channel where the net has a slot, and
+# makes the track there if no pad taps it (CMP and CMP_B in C3).
+feeds = {net: [anchors[spot] for spot in spots] for net, spots in FEEDS.items()}
+spans = {}       # (channel, net, side): [x1, x2]
 for channel, net, x, _ in stubs:
-    span = spans.setdefault((channel, net), [x, x])
+    span = spans.setdefault(key(channel, net, x), [x, x])
     span[0], span[1] = min(span[0], x), max(span[1], x)
+tapped = {(channel, net) for channel, net, _ in spans}
 for net, xs in feeds.items():
-    for channel in CHANNELS:
-        if (channel, net) in spans:
-            span = spans[channel, net]
-            span[0], span[1] = min(span[0], *xs), max(span[1], *xs)
+    for x in xs:
+        for channel in CHANNELS:
+            name = key(channel, net, x)
+            if name in spans:
+                spans[name][0], spans[name][1] = min(spans[name][0], x), max(spans[name][1], x)
+            elif net in CHANNELS[channel] and (channel, net) not in tapped:
+                spans[name] = [x, x]
 
-# CKC reaches the cell's edge. CMP ends at its last device, because every
-# micron of it slows the decision.
-spans["C2", "CKC"][0] = -extent
+# CKC reaches the cell's edge.
+spans["C2", "CKC", 0][0] = -extent
 
-# twins take the same length, and TAIL shields the X and O tracks of C1
+# Twins that are not mirror images of each other take the same span.
 for channel in CHANNELS:
     for first, second in TWINS:
-        if (channel, first) in spans and (channel, second) in spans \
-                and CHANNELS[channel][first] != CHANNELS[channel][second]:
-            left = min(spans[channel, first][0], spans[channel, second][0])
-            right = max(spans[channel, first][1], spans[channel, second][1])
-            spans[channel, first] = spans[channel, second] = [left, right]
-for (channel, net), twin in SHIELDS.items():
-    span, shielded = spans.setdefault((channel, net), list(spans[channel, twin])), spans[channel, twin]
-    span[0], span[1] = min(span[0], shielded[0]), max(span[1], shielded[1])
-    if net in feeds:
-        span[0], span[1] = min(span[0], *feeds[net]), max(span[1], *feeds[net])
+        one, other = (channel, first, 0), (channel, second, 0)
+        if one not in spans or other not in spans or CHANNELS[channel][first] == CHANNELS[channel][second]:
+            continue
+        if abs(spans[one][0] + spans[other][1]) > 0.01 or abs(spans[one][1] + spans[other][0]) > 0.01:
+            left, right = min(spans[one][0], spans[other][0]), max(spans[one][1], spans[other][1])
+            spans[one] = spans[other] = [left, right]
 
 # Metal3 tracks, at least 0.6 um long
-tracks = []      # (channel, slot y, net, x1, x2)
-for (channel, net), (x1, x2) in spans.items():
+tracks = []      # (channel, y, net, x1, x2)
+for (channel, net, side), (x1, x2) in spans.items():
     middle = (x1 + x2) / 2
     x1, x2 = min(x1 - 0.2, middle - 0.3), max(x2 + 0.2, middle + 0.3)
-    for y in track_ys(channel, net):
+    for y in track_ys(channel, net, side):
         box("Metal3", x1, y - TRACK / 2, x2, y + TRACK / 2)
         tracks.append((channel, y, net, x1, x2))
-        if net in PORTS and PORTS[net] == channel:
+        if PORTS.get(net) == channel:
             label("Metal3", net, x1 + 0.3 if net != "CMP" else x2 - 0.3, y)
 
-# Metal2 stubs from pads to their tracks
+# Metal2 stubs from pads to the nearest track of their net. The stubs at
+# the ends of the input row go on to the second TAIL track and join the two.
 wires = []       # (channel, net, x, y1, y2)
 for channel, net, x, via_y in stubs:
-    y = track_ys(channel, net)[0]
-    up = 1 if y > via_y else -1
-    start, end = via_y - up * 0.15, y + up * 0.145
+    ys = sorted(track_ys(*key(channel, net, x)), key=lambda y: abs(y - via_y))
+    ys = ys if (net == "TAIL" and x in links) else ys[:1]
+    far = ys[-1]
+    up = 1 if far > via_y else -1
+    start, end = via_y - up * 0.15, far + up * 0.145
     if abs(end - start) < 0.75:
         start = end - up * 0.75
     box("Metal2", x - WIRE / 2, min(start, end), x + WIRE / 2, max(start, end))
-    via("Via2", x, y)
+    for y in ys:
+        via("Via2", x, y)
     wires.append((channel, net, x, min(start, end), max(start, end)))
 
-# Metal4 feeds with a Via3 on each track of their net
+# Metal4 feeds with a Via3 on each track of their net that they cross
 verticals = []   # (net, x, y1, y2)
 for net, xs in feeds.items():
-    ys = [y for channel in CHANNELS if (channel, net) in spans for y in track_ys(channel, net)]
-    low, high = min(ys), max(ys)
-    if net == "VSS":
-        low = ring_y + 0.5
     for x in xs:
+        ys = [y for (channel, name, side), (x1, x2) in spans.items() if name == net and x1 <= x <= x2
+              for y in track_ys(channel, net, side)]
+        low, high = min(ys), max(ys)
+        if net == "VSS":
+            low = ring_y + 0.5
+            pcell("via_stack", {"b_layer": "Metal1", "t_layer": "Metal4", "vn_columns": 2, "vn_rows": 2}, x, low)
         box("Metal4", x - FEED / 2, low - 0.15, x + FEED / 2, high + 0.15)
         for y in ys:
             via("Via3", x, y)
-        if net == "VSS":
-            pcell("via_stack", {"b_layer": "Metal1", "t_layer": "Metal4", "vn_columns": 2, "vn_rows": 2},
-                  x, low)
         verticals.append((net, x, low - 0.15, high + 0.15))
-
 
 # ==============================================================================
 # Checks of the script's own wiring
@@ -473,7 +497,7 @@ for index, (channel, y, net, x1, x2) in enumerate(tracks):
             problems.append(f"Metal3 {net} and {other[2]} overlap in {channel}")
 for index, (net, x, y1, y2) in enumerate(verticals):
     for other in verticals[index + 1:]:
-        if other[0] != net and abs(other[1] - x) < FEED + 0.22 and clash((y1, y2), (other[2], other[3]), 0.22):
+        if abs(other[1] - x) < FEED + 0.22 and clash((y1, y2), (other[2], other[3]), 0.22):
             problems.append(f"Metal4 {net} and {other[0]} at x {x:.2f} and {other[1]:.2f}")
 assert not problems, "\n".join(problems)
 
@@ -483,7 +507,7 @@ assert not problems, "\n".join(problems)
 
 # The side strips stop 0.4 um short of the others, because contacts of
 # abutting strips can land closer than Cnt.b. The Metal1 closes the ring.
-ring_top = max(y for channel, y, *_ in tracks) + 2.0
+ring_top = max(y for channel, y, *_ in tracks) + 1.5
 ring_w, ring_h = 2 * ring_x, ring_top - ring_y - 1.8
 for x, y, w, l in ((-ring_x, ring_y, ring_w, 1.0), (-ring_x, ring_top, ring_w, 1.0),
                    (-ring_x, ring_y + 1.4, 1.0, ring_h), (ring_x - 1.0, ring_y + 1.4, 1.0, ring_h)):
@@ -492,6 +516,15 @@ for x1, y1, x2, y2 in ((-ring_x, ring_y, ring_x, ring_y + 1.0), (-ring_x, ring_t
                        (-ring_x, ring_y, 1.0 - ring_x, ring_top), (ring_x - 1.0, ring_y, ring_x, ring_top)):
     box("Metal1", x1, y1, x2, y2)
 label("Metal1", "VSS", 0.0, ring_y + 0.5)
+
+# ground buses of the columns
+for sign in (-1, 1):
+    xs = [x for x in grounds if x * sign > 0]
+    box("Metal1", sign * (ring_x - 1.0), BUS - 0.15, min(xs, key=abs) - sign * 0.08, BUS + 0.15)
+
+# dummy gates down to the ring
+for x in dummies:
+    box("Metal1", x - PAD / 2, ring_y + 0.5, x + PAD / 2, -0.6)
 
 # Trial instances used for widths are left over as top cells.
 for cell in list(layout.top_cells()):
