@@ -621,16 +621,17 @@ The last two rows come from ``signoff run signoff/nitsar_comparator.toml``
      -
      -
    * - Area, um2
-     - 1332.7
+     - 1239.7
      -
      -
    * - Wiring capacitance, fF
-     - 66.1
+     - 66.2
      -
      -
 
-The cell is 45.9 x 29.1 um, against 51.4 x 36.8 um (1888 um2, 109.8 fF of
-wiring) for the first layout. Of the slow_cold delay, 0.59 ns is the clock
+The cell is 42.7 x 29.1 um, against 51.4 x 36.8 um (1888 um2, 109.8 fF of
+wiring) for the first layout. The tie ring follows the last column on each
+side, so the buffer side is 3.2 um wider than the latch side. Of the slow_cold delay, 0.59 ns is the clock
 buffer, 0.93 ns the StrongARM up to SETA and 0.25 ns the set driver, against
 0.52, 1.10 and 0.31 ns on the first layout. XA to XB differs by 0.008 fF and
 OA to OB by -0.046 fF. Spacing the C1 tracks 0.9 um apart in place of
@@ -716,8 +717,8 @@ its first tap to its last, draws no shield, keeps the cross pair's drains
 and gates in C2 as two columns and the X nets in C1 and C2 only.
 
 **Metal2 of the tail met the X stubs.** The first compact draft took the
-stubs of XM0's TAIL strips down to both TAIL tracks, 0.07 um from the XA
-stubs of the input row's middle units. XM0 now reaches the upper TAIL track
+stubs of XM0's TAIL strips down to both TAIL tracks, with their centres
+0.07 um from those of the XA stubs of the input row's middle units. XM0 now reaches the upper TAIL track
 only, and the stubs of the row's two end strips join the two tracks.
 
 **NW.f at the tie ring.** With the ring 1.5 um beyond the end well taps, the
@@ -746,7 +747,7 @@ the following table.
      - 2.12
      - 2.05
    * - CLKI, CMP and CMP_B landings moved into the free ends of C2, AVDD one
-       slot further up
+       slot nearer the NMOS row
      - 2.17
      - 1.98
    * - XB2 at l=0.6u

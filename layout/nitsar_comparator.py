@@ -380,14 +380,14 @@ buffer_end = columns(BUFFER, start, -1)
 ntap(-buffer_end - GAP - 1.0, pmos_y, height("pmos"), "C2")
 latch_end = columns(LATCH, start, 1)
 ntap(latch_end + GAP, pmos_y, height("pmos"), "C2")
-extent = max(buffer_end, latch_end) + GAP + 1.0
+extent = {-1: buffer_end + GAP + 1.0, 1: latch_end + GAP + 1.0}
 box("NWell", -buffer_end - GAP - 1.31, pmos_y - 0.31, latch_end + GAP + 1.31, pmos_y + height("pmos") + 0.31)
 
 # ==============================================================================
 # Tracks, stubs and feeds
 # ==============================================================================
 
-ring_x = extent + 1.6
+ring_left, ring_right = -extent[-1] - 1.6, extent[1] + 1.6
 ring_y = CHANNEL_Y["C0"] - SLOT * slots("C0") - 2.0
 
 
@@ -422,7 +422,7 @@ for net, xs in feeds.items():
                 spans[name] = [x, x]
 
 # CKC reaches the cell's edge.
-spans["C2", "CKC", 0][0] = -extent
+spans["C2", "CKC", 0][0] = -extent[-1]
 
 # Twins that are not mirror images of each other take the same span.
 for channel in CHANNELS:
@@ -508,19 +508,21 @@ assert not problems, "\n".join(problems)
 # The side strips stop 0.4 um short of the others, because contacts of
 # abutting strips can land closer than Cnt.b. The Metal1 closes the ring.
 ring_top = max(y for channel, y, *_ in tracks) + 1.5
-ring_w, ring_h = 2 * ring_x, ring_top - ring_y - 1.8
-for x, y, w, l in ((-ring_x, ring_y, ring_w, 1.0), (-ring_x, ring_top, ring_w, 1.0),
-                   (-ring_x, ring_y + 1.4, 1.0, ring_h), (ring_x - 1.0, ring_y + 1.4, 1.0, ring_h)):
+ring_w, ring_h = ring_right - ring_left, ring_top - ring_y - 1.8
+for x, y, w, l in ((ring_left, ring_y, ring_w, 1.0), (ring_left, ring_top, ring_w, 1.0),
+                   (ring_left, ring_y + 1.4, 1.0, ring_h), (ring_right - 1.0, ring_y + 1.4, 1.0, ring_h)):
     pcell("ptap1", {"w": f"{w:.3f}u", "l": f"{l:.3f}u"}, x, y)
-for x1, y1, x2, y2 in ((-ring_x, ring_y, ring_x, ring_y + 1.0), (-ring_x, ring_top, ring_x, ring_top + 1.0),
-                       (-ring_x, ring_y, 1.0 - ring_x, ring_top), (ring_x - 1.0, ring_y, ring_x, ring_top)):
+for x1, y1, x2, y2 in ((ring_left, ring_y, ring_right, ring_y + 1.0),
+                       (ring_left, ring_top, ring_right, ring_top + 1.0),
+                       (ring_left, ring_y, ring_left + 1.0, ring_top), (ring_right - 1.0, ring_y, ring_right, ring_top)):
     box("Metal1", x1, y1, x2, y2)
 label("Metal1", "VSS", 0.0, ring_y + 0.5)
 
 # ground buses of the columns
 for sign in (-1, 1):
     xs = [x for x in grounds if x * sign > 0]
-    box("Metal1", sign * (ring_x - 1.0), BUS - 0.15, min(xs, key=abs) - sign * 0.08, BUS + 0.15)
+    edge = ring_left + 1.0 if sign < 0 else ring_right - 1.0
+    box("Metal1", edge, BUS - 0.15, min(xs, key=abs) - sign * 0.08, BUS + 0.15)
 
 # dummy gates down to the ring
 for x in dummies:
