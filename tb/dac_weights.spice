@@ -17,8 +17,6 @@ dac_weights: differential step of each decision against its share of the DAC's f
 .func ones(k)  {(9 - k)*1n}
 .func zeros(k) {(18 - k)*1n}
 
-.csparam lsb = {vref/256}
-
 * ==============================================================================
 * DACs and top-plate loads
 * ==============================================================================
@@ -111,72 +109,19 @@ RN13 sn13 bn13 50
 RN14 sn14 bn14 50
 
 * ==============================================================================
-* Run and figures
+* Run
 * ==============================================================================
 
-* The differential top plate is read 50 ps before each edge, after 0.85 ns
-* of settling. Each step is taken against its share of the sum of the eight
-* steps of the same code (2^j/255 for group j, 1/255 for L0), so the common
-* attenuation by the top-plate load is not counted as a weight error.
+* measure/dac_weights.py reads the differential top plate 50 ps before each
+* edge, after 0.85 ns of settling.
 .control
 option noinit
 save v(topp) v(topn)
 tran 10p 18n
 linearize v(topp) v(topn)
-let vd = v(topp) - v(topn)
-
-let settled = vector(18)
-let k = 0
-while k < 18
-  let settled[k] = vd[(k + 1)*100 - 5]
-  let k = k + 1
-end
-
-let share = vector(8)
-let share = 2^(7 - share)/255
-let ones  = abs(settled[1,8] - settled[0,7])
-let zeros = abs(settled[10,17] - settled[9,16])
-let full_ones  = 8*mean(ones)
-let full_zeros = 8*mean(zeros)
-let error_ones  = (ones - full_ones*share)/lsb
-let error_zeros = (zeros - full_zeros*share)/lsb
-
-let gain = (full_ones + full_zeros)/(2*255*lsb)
-let cp_ct = 100*(1/gain - 1)
-if gain < 0.9 or gain > 1.05
-  echo "Error: the DAC steps sum to $&gain of the ideal full scale"
-end
-
-* worst of both codes, with its sign
-let worst = error_ones
-let k = 0
-while k < 8
-  if abs(error_zeros[k]) > abs(error_ones[k])
-    let worst[k] = error_zeros[k]
-  end
-  let k = k + 1
-end
-let worst_abs = vecmax(abs(worst))
-
-let e8 = worst[0]
-let e7 = worst[1]
-let e6 = worst[2]
-let e5 = worst[3]
-let e4 = worst[4]
-let e3 = worst[5]
-let e2 = worst[6]
-let e1 = worst[7]
-echo "max_error_lsb = $&worst_abs"
-echo "err_d8_lsb = $&e8"
-echo "err_d7_lsb = $&e7"
-echo "err_d6_lsb = $&e6"
-echo "err_d5_lsb = $&e5"
-echo "err_d4_lsb = $&e4"
-echo "err_d3_lsb = $&e3"
-echo "err_d2_lsb = $&e2"
-echo "err_d1_lsb = $&e1"
-echo "gain = $&gain"
-echo "cp_ct_pct = $&cp_ct"
+set wr_singlescale
+set wr_vecnames
+wrdata dac_weights.txt v(topp) v(topn)
 .endc
 
 .end
