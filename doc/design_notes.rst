@@ -406,57 +406,224 @@ grid, so flow/tracks.tcl sets 0.48 um in x and 0.42 um in y on Metal1 to
 Metal5, and flow/fastroute.tcl a layer adjustment of 0.3.
 
 8. DAC layout
-======
-
+=============
 
 layout/nitsar_dac.py draws one side of the array, and both sides are
 instances of it. The 256 units sit on a 16 by 16 grid at a pitch of 8.0 um
 by 4.0 um inside a ring of 68 dummy units whose plates are both on VSS. Each
-group's A and B halves take the two cells of pairs mirrored through the array
-centre, so the group's centroid is the centre, and of each pair A takes the
-cell that keeps its own centroid nearest the centre. L0, the fixed dummy and
-group 1 hold the four centre cells. The top row, with its mirror in the
-bottom row, holds the groups in binary proportion (8 units of group 7, 4 of
-group 6, 2 of group 5, 1 each of groups 4 and 3). The rest of the array is
-filled from the centre out. Each group's two halves together have their
-centroid exactly at the centre. Each half alone has its centroid within 0.19
-cell pitches of the centre for groups 4 to 7 and within 0.5 for groups 1 and
-2, and for group 3, whose top-row unit lies at the edge, 1.25 pitches away
-in each direction.
+half of groups 6 and 7 takes whole columns in pairs mirrored through the
+array centre, group 7 at the edges and group 6 inside it. Each half of group
+5 takes the upper half of one column and the lower half of the mirrored
+column. The two middle columns hold groups 1 to 4, L0 and the fixed dummy,
+with L0, the dummy and group 1 in the four centre cells. Every half of
+groups 2 to 7 is point-symmetric about the array centre, so its centroid is
+the centre and a linear gradient cancels. L0, the dummy and each half of
+group 1 lie half a pitch from the centre in each direction.
 
-TOP runs on TopMetal1 as one strap over each column of units. The straps
-join over the top half of the top row, and one exit runs up between two
-dummies to the TOP pin on the switch edge. Each unit's Metal5 bottom plate is
-widened to a tile of the whole pitch, so the strap above a unit couples to
-that unit's own bottom plate. The bottom plates drop through a via stack to
-Metal2 tracks under the tiles of their own column, clear of the straps, and
-the tracks end on Metal3 buses below the array, with one Metal4 pin for each
-of B0 to B14 on the driver edge. No bottom-plate route runs under TOP wiring.
-A substrate tie ring surrounds the cell.
-
-The extracted figures below come from ``signoff extract
-signoff/nitsar_dac.toml nitsar_dac`` on the final layout (Magic, capacitance
-only), with the couplings summed from the Cw elements.
+The bottom net of each cell is given in the following table, by column
+(counted from 0 on the left) and by row (counted from 0 at the bottom).
 
 .. list-table::
    :header-rows: 1
 
-   * - Coupling of TOP
-     - Extracted
-   * - to VSS
-     - 20.2 fF
-   * - to each bottom net, per unit
-     - 0.48 to 0.57 fF
-   * - to all bottom nets
-     - 134 fF
+   * - Columns
+     - Rows 0 to 7
+     - Rows 8 to 15
+   * - 0, 1, 14, 15
+     - B13
+     - B13
+   * - 2, 3, 12, 13
+     - B14
+     - B14
+   * - 4, 11
+     - B11
+     - B11
+   * - 5, 10
+     - B12
+     - B12
+   * - 6
+     - B10
+     - B9
+   * - 9
+     - B9
+     - B10
+   * - 7
+     - B8 (rows 0 to 3), B6 (4, 5), B4, B2
+     - B0, B3, B7 (10 to 13), B5 (14, 15)
+   * - 8
+     - B5 (0, 1), B7 (2 to 5), B3, VSS
+     - B1, B4, B6 (10, 11), B8 (12 to 15)
 
-The dac_weights bench (``signoff run signoff/nitsar_dac.toml``, extracted
-array with kit capacitors of 17 fF and 25 fF on each top plate for the
-comparator and the off switch pair) gives a worst weight error of 0.037, 0.034
-and 0.041 LSB at tt, slow_cold and fast_hot, and 0.024 to 0.083 LSB in eight
-mismatch samples at tt. It gives a common gain of 0.9734, 0.9740 and 0.9728,
-and a Cp/Ct of 2.73, 2.67 and 2.80% with those loads. On the schematic
-(``--schematic``) the gain at tt is 0.9806 and the worst error 7e-6 LSB.
+TOP runs on TopMetal1 as one strap over each column of units. The straps
+join over the top half of the top row, and one exit runs up between two
+dummies to the TOP pin on the switch edge. The join adds about 0.4 fF to
+every unit of the top row, which holds 8, 4, 2, 1 and 1 units of groups 7 to
+3, in binary proportion. Each unit's Metal5 bottom plate is widened to a
+tile of the whole pitch, so the strap above a unit couples to that unit's
+own bottom plate. Tiles of one net merge into one plate. Where tiles of two
+nets meet side by side, each stands back by a further 0.2 um, for a gap of
+0.64 um. Gaps under a strap stay at the minimum of 0.24 um. Each plate drops
+through one via stack at its lowest unit to a Metal2 track of its own under
+the column, clear of the strap. The tracks end on Metal3 buses below the
+array, with one Metal4 pin for each of B0 to B14 on the driver edge. In the
+middle columns long and short tracks alternate outwards from the strap. No
+bottom-plate route runs under TOP wiring. A substrate tie ring surrounds the
+cell.
+
+The extracted capacitance of each net is given in the following table. It
+comes from ``signoff extract signoff/nitsar_dac.toml nitsar_dac`` (Magic,
+capacitance only), with the C elements of build/extracted/nitsar_dac.spice
+summed for each net. For TOP the coupling to all bottom nets is given. The
+last column gives the same coupling in the previous layout, in which each
+half was dispersed over the array unit by unit, from the same command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total, fF
+     - To VSS, fF
+     - To TOP, fF
+     - To other bottom nets, fF
+     - Previous, fF
+   * - TOP
+     - 157.9
+     - 19.5
+     - \-
+     - 138.4
+     - 134.4
+   * - B13, B14 (group 7)
+     - 86.7, 92.1
+     - 32.5, 29.2
+     - 34.2, 35.5
+     - 20.0, 27.3
+     - 219.9, 227.9
+   * - B11, B12 (group 6)
+     - 57.1, 58.3
+     - 13.4, 13.2
+     - 17.4, 17.4
+     - 26.4, 27.8
+     - 228.2, 220.6
+   * - B9, B10 (group 5)
+     - 36.8, 37.6
+     - 9.9, 9.6
+     - 8.7, 8.7
+     - 18.2, 19.4
+     - 122.7, 127.4
+   * - B7, B8 (group 4)
+     - 31.5, 28.2
+     - 4.3, 6.0
+     - 4.0, 4.7
+     - 23.2, 17.5
+     - 80.9, 86.5
+   * - B5, B6 (group 3)
+     - 24.2, 27.5
+     - 5.9, 3.8
+     - 2.6, 2.0
+     - 15.6, 21.7
+     - 40.7, 42.5
+   * - B3, B4 (group 2)
+     - 27.6, 26.6
+     - 4.8, 3.5
+     - 1.0, 1.0
+     - 21.8, 22.1
+     - 23.0, 28.6
+   * - B1, B2 (group 1)
+     - 19.6, 16.8
+     - 7.7, 2.5
+     - 0.5, 0.5
+     - 11.4, 13.8
+     - 15.1, 16.7
+   * - B0 (L0)
+     - 19.6
+     - 4.6
+     - 0.5
+     - 14.5
+     - 14.7
+
+Summed over the bottom nets, the coupling between bottom nets is 301 fF
+against 1495 fF before, which is 151 fF of capacitors between two bottom
+nets against 748 fF. TOP to VSS is 19.5 fF against 20.2 fF. TOP couples
+0.54 fF a unit to each of groups 4 to 7, 0.58 fF to group 3 and 0.48 fF to
+groups 1 and 2 and to L0.
+
+The dac_weights bench steps both extracted sides with kit capacitors of
+17 fF and 25 fF on each top plate for the comparator and the off switch
+pair, and measure/dac_weights.py reads the settled top plates. Each step
+error is taken against the step's share of the array's own full scale. The
+carry error compares the D8 step with the sum of all lower steps, the L0
+step included, in LSB of the array's own full scale (the sum of all steps
+over 255), ideally 1 LSB apart. Both figures give the worse of the two
+codes with its sign. The results of one ``signoff run
+signoff/nitsar_dac.toml`` (SIGNOFF PASS, extracted array) are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - dac_weights, LSB (at most 0.25)
+     - 0.028
+     - 0.026
+     - 0.031
+   * - dac_carry, LSB (within 0.25)
+     - 0.055
+     - 0.051
+     - 0.061
+   * - Gain of the steps
+     - 0.9738
+     - 0.9743
+     - 0.9732
+   * - Cp/Ct with those loads, %
+     - 2.69
+     - 2.63
+     - 2.76
+
+In eight mismatch samples at tt the worst step error is 0.033 to 0.056 LSB
+(at most 0.5) and the carry error 0.019 to 0.115 LSB (within 0.5).
+
+The whole-circuit figures below were run with the switch, the comparator
+and this array extracted, and the drivers, decap and logic cells on the
+schematic. ``signoff sim signoff/nitsar.toml power --corner tt --samples 0``
+gives avdd_power_uw 25.7 and vref_power_uw 17.9, against 25.7 and 26.1 with
+the previous layout, so the analog power is 43.6 uW. ``signoff sim
+signoff/nitsar.toml dac_settling --corner slow_cold,tt,fast_hot --samples 0
+-j 2`` gives 0.018, 0.013 and 0.011 LSB (at most 0.25), against 0.033,
+0.022 and 0.018 LSB with the previous layout. ``signoff sim
+signoff/nitsar.toml model --corner fast_hot --samples 0`` gives a DAC gain
+of 0.9631, a Cp/Ct of 3.83%, against 0.9626 and 3.89% with the previous
+array and the same extracted comparator. With the schematic comparator the
+previous array gave 0.9666 (3.46%), so the front end's rise over the 3.5%
+budget at fast_hot comes from the drawn comparator, not from the array.
+
+**Bottom plates coupled to each other.** The previous layout dispersed each
+half over the array unit by unit, so full-pitch tiles of different nets
+stood side by side at the minimum space. The 748 fF between bottom nets was
+charged from VREF whenever one net of a pair moved and the other did not,
+and the power bench at tt gave a VREF power of 26.1 uW against 14.4 uW with
+the schematic DAC. The halves now take whole columns and half columns.
+
+**TOP to VSS with wider gaps.** With every unit's tile drawn apart, gaps
+widened away from the strap raised TOP to VSS, because Magic takes the
+strap's fringe to the substrate through any gap in the Metal5 within its
+halo. Extra setbacks of 0, 0.1, 0.2, 0.4 and 0.8 um each side gave 20.4,
+21.1, 21.8, 23.1 and 25.7 fF to VSS, with 286, 227, 203, 182 and 164 fF of
+capacitors between two bottom nets (``signoff extract signoff/nitsar_dac.toml
+nitsar_dac``, variants of the script that were not kept). Tiles of one net
+now merge, which closes the gaps under the straps within a plate. With the
+present tracks, setbacks of 0, 0.2 and 0.3 um give 18.1, 19.5 and 20.2 fF to
+VSS and 237, 151 and 137 fF between bottom nets. The setback of 0.2 um is
+kept to leave room in the top-plate budget.
+
+**Tracks side by side in the middle columns.** With a via stack under every
+unit, tracks that ran up to each net's topmost unit and a track pitch of
+0.5 um, B5 to B7, B6 to B8 and B4 to B6 coupled 18 to 19 fF each. Each plate
+now drops once at its lowest unit, long and short tracks alternate, and the
+tracks spread out to 3.3 um from the column centre. The largest couplings
+in the middle columns are then 9.6 fF (B3 to B4) and 7.5 fF (B6 to B7).
 
 **Top-plate wiring of 56 fF to VSS.** The first layout kept each bottom plate
 at the PCell's 3.5 um, routed the bottom plates on Metal4 in 4 um channels
@@ -473,65 +640,55 @@ instead of in a bus beyond the dummies, which gave 20 fF.
 
 **Join over the top row.** A TopMetal1 join over a row adds about 0.4 fF of
 coupling to the bottom plate of every unit in that row. With the top row all
-of group 7, that is about 0.4 LSB of weight error. The top row now holds the
+of group 7, that is about 0.4 LSB of weight error. The top row holds the
 groups in binary proportion, so each group gains its share.
 
 **Bottom plates too heavy for the drivers.** With Metal4 tracks at a pitch of
-0.48 um under the tiles, B7 carried 145 fF of wiring against 66 fF of units,
-and dac_settling gave 0.207 LSB at tt (``signoff sim signoff/nitsar.toml
-dac_settling --corner tt --samples 0``, extracted DAC) against 0.014 LSB on
-the schematic. Metal2 tracks at a pitch of 0.6 um gave 0.057 LSB at tt, and
-2.03 LSB at slow_cold. Tracks spread over the width under each column and
-buses at a pitch of 1 um gave 0.033 LSB at tt, 1.03 LSB at slow_cold and
-0.023 LSB at fast_hot. The row is unmet at slow_cold. The extracted wiring is
-0.6 to 1.5 times the units' own capacitance on groups 4 to 7 (94 fF on B7,
-147 fF on B9, 277 fF on B11, 310 fF on B13), and the drivers were sized for
-the schematic's estimate of 1 fF plus 0.25 fF a unit. With Metal4 tracks,
-about half of it was on the tracks and half between neighbouring tiles. In
-Magic runs of variants of the layout, gaps of 1 um between the tiles away
-from the straps cut it by 9 to 21% at the cost of 3 to 6 fF more from TOP to
-VSS, and tracks alternating between Metal2 and Metal3 cut it by 13%. Neither
-comes near the half that slow_cold needs, so the drivers must be sized for
-the extracted array.
-
-In a scratch copy that was not kept, twice the present transistor widths
-in the drivers of groups 3 to 7 gave 0.033 LSB at slow_cold (``signoff sim
-signoff/nitsar.toml dac_settling --corner slow_cold --samples 0``, extracted
-DAC). Twice the widths of groups 4 to 7 alone left group 3 at 0.46 LSB.
-
-With the extracted DAC in the whole circuit, the other benches at tt (``signoff
-sim signoff/nitsar.toml BENCH --corner tt --samples 0``, switch and DAC
-extracted) gave a comparator delay of 1.05 ns, a switch SFDR of 69.3 dBc, and
-a model SNDR of 55.3 dBFS with a DAC gain of 0.9694 from the front-end run,
-a Cp/Ct of 3.16%. The model at fast_hot gave a DAC gain of 0.9666, a Cp/Ct of
-3.46% against 3.5%.
+0.48 um under the tiles of the previous layout, B7 carried 145 fF of wiring
+against 66 fF of units, and dac_settling gave 0.207 LSB at tt (``signoff sim
+signoff/nitsar.toml dac_settling --corner tt --samples 0``, extracted DAC)
+against 0.014 LSB on the schematic. Metal2 tracks at a pitch of 0.6 um gave
+0.057 LSB at tt and 2.03 LSB at slow_cold. Tracks spread over the width
+under each column and buses at a pitch of 1 um gave 0.033 LSB at tt, 1.03
+LSB at slow_cold and 0.023 LSB at fast_hot. That wiring was 0.6 to 1.5 times
+the units' own capacitance on groups 4 to 7 (94 fF on B7, 147 fF on B9,
+277 fF on B11, 310 fF on B13), where the drivers had been sized for the
+schematic's estimate of 1 fF plus 0.25 fF a unit. Gaps of 1 um between the
+tiles away from the straps cut it by 9 to 21% at the cost of 3 to 6 fF more
+from TOP to VSS, and tracks alternating between Metal2 and Metal3 cut it by
+13%. The drivers of groups 3 to 7 in circuit/nitsar_drivers.spice were made
+twice as wide (twice the widths of groups 4 to 7 alone left group 3 at 0.46
+LSB), and dac_settling then gave 0.033, 0.022 and 0.018 LSB at slow_cold,
+tt and fast_hot with the previous array. The present array carries 32 to
+92 fF on those nets.
 
 **Levels run over its CPU ceiling.** The levels run at tt (``signoff sim
-signoff/nitsar.toml levels --corner tt --samples 0``, switch and DAC
+signoff/nitsar.toml levels --corner tt --samples 0``, switch and previous DAC
 extracted) converts within 0.47 LSB with a gain error of 2.96%, an offset of
 0.13 LSB and the model within 1 LSB, but the command took 781 CPU-seconds
 (741 in its whole-circuit run), over the 12 CPU-minutes allowed on the drawn
 front end and against 8.4 CPU-minutes in the last clean-clone run with the
-schematic DAC. Each extracted side holds 324 cap_cmim
-units, the 68 ring dummies among them, and 136 couplings between its nets.
+schematic DAC. Each extracted side holds 324 cap_cmim units, the 68 ring
+dummies among them, and 136 capacitors between its nets, as the present
+array does. The levels run has not been repeated on the present array.
 
 **Off-grid tracks.** Spreading the tracks gave coordinates off the 5 nm grid.
 Track places are rounded to 10 nm.
 
 **Metal4 pads too close.** The via-stack pads of the outermost tracks of two
-neighbouring columns were 0.2 um apart against M4.b. The outermost track sits
-3.6 um from its column centre.
+neighbouring columns were 0.2 um apart against M4.b. The outermost track
+sits 3.3 um from its column centre, inside its tile.
 
 **Mismatch of the extracted units.** Magic writes the units with no mm_ok.
 The kit's mismatch libraries, which the mismatch samples load, give cap_cmim
 mm_ok=1 by default, so the extracted units draw their mismatch. The run's
-netlist holds the units without mm_ok, and the eight samples gave errors
-from 0.024 to 0.083 LSB against 0.037 LSB at tt without mismatch.
+netlist holds the units without mm_ok, and the eight samples give step
+errors from 0.033 to 0.056 LSB against 0.028 LSB at tt without mismatch.
 
 **Bench without a supply.** The sign-off refused dac_weights because the deck
 never uses vdd, which the corners set. The array has no supply, and the row
 says so in its reason.
-=======
+
 9. Comparator layout
 ====================
 

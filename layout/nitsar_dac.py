@@ -2,8 +2,6 @@
 # nitsar_dac.py    Layout of one capacitor DAC side
 # ------------------------------------------------------------------------------
 
-import math
-
 import klayout.db as db
 
 # ==============================================================================
@@ -18,6 +16,7 @@ PITCH_X = 8.0       # room for five tracks each side of a strap
 PITCH_Y = 4.0
 ENCLOSURE = 0.6     # Metal5 of the PCell around the MIM
 TILE_SPACE = 0.24   # Mn.e between wide Metal5
+GAP = 0.2           # more, each side, between tiles of two nets
 
 # TopMetal1 straps and patches are drawn at the minimum width and space.
 STRAP = 1.64
@@ -35,7 +34,7 @@ BUS_PITCH = 1.0
 PAD = 0.4
 TRACKS_PER_SIDE = 5
 TRACK_FIRST = STRAP / 2 + 0.48   # from the column centre, clear of the strap
-TRACK_LAST = 3.6
+TRACK_LAST = 3.3                 # inside a tile that stands back by GAP
 VIA_DROP = -1.0                  # Via4 height from the MIM centre
 VIA = 0.19
 ENDCAP = 0.05
@@ -97,51 +96,32 @@ def centre_y(row):
 # Placement
 # ==============================================================================
 
-# Cells are taken in pairs mirrored through the array centre, and each group
-# takes its A half from one cell of each of its pairs and its B half from
-# the mirror, so the two halves share the centre as their centroid. Of each
-# pair, A takes the cell that keeps its own centroid nearest the centre.
-middle = (ROWS - 1) / 2
+# Each half of groups 6 and 7 takes whole columns in pairs mirrored through
+# the array centre, from the edges in, and each half of group 5 takes half
+# of two mirrored columns, so every half is point-symmetric about the centre
+# and most tiles lie beside tiles of their own net. The two middle columns
+# hold groups 1 to 4, L0 and the fixed dummy, with L0, the dummy and group 1
+# in the four centre cells. The top-plate join runs over the top row, so
+# every unit there gains the same coupling to its own bottom plate, and the
+# top row holds the groups in binary proportion (8, 4, 2, 1 and 1 units of
+# groups 7 to 3). Only the left half is listed, as columns from the bottom
+# row up, and the right half is its mirror.
+# L0 and one half of group 1 mirror onto the fixed dummy and the other half.
+PARTNERS = {"B0": "VSS", "B2": "B1"}
 
 
 def mirror(cell):
     return (ROWS - 1 - cell[0], COLUMNS - 1 - cell[1])
 
 
-# The top-plate join runs over the top row, so every unit there gains the
-# same coupling to its own bottom plate. The top row therefore holds the
-# groups in binary proportion, by a ruler pattern (group 7 in every second
-# cell, group 6 in every fourth and so on), with its mirrors in the bottom
-# row, and no group's weight moves against the others by more than half a
-# unit's share.
-edge_pairs = {group: [] for group in range(1, GROUPS + 1)}
-for column in range(COLUMNS):
-    group = GROUPS - ((column + 1) & -(column + 1)).bit_length() + 1
-    edge_pairs[group].append(((ROWS - 1, column), mirror((ROWS - 1, column))))
-
-# The other rows are filled from the centre out, L0 and the fixed dummy
-# first, then group 1 and the larger groups.
-order = sorted(((row, column) for row in range(1, ROWS - 1) for column in range(COLUMNS)),
-               key=lambda cell: (math.hypot(cell[0] - middle, cell[1] - middle),
-                                 math.atan2(cell[0] - middle, cell[1] - middle)))
-pairs, taken = [], set()
-for cell in order:
-    if cell not in taken:
-        taken |= {cell, mirror(cell)}
-        pairs.append((cell, mirror(cell)))
-
-nets = {pairs[0][0]: "B0", pairs[0][1]: "VSS", pairs[1][0]: "B1", pairs[1][1]: "B2"}
-start = 2
-for group in range(2, GROUPS + 1):
-    count = 2 ** (group - 1) - len(edge_pairs[group])
-    drift = [0.0, 0.0]
-    for a, b in edge_pairs[group] + pairs[start:start + count]:
-        spread = lambda cell: (drift[0] + cell[0] - middle) ** 2 + (drift[1] + cell[1] - middle) ** 2
-        if spread(b) < spread(a):
-            a, b = b, a
-        drift = [drift[0] + a[0] - middle, drift[1] + a[1] - middle]
-        nets[a], nets[b] = f"B{2 * group - 1}", f"B{2 * group}"
-    start += count
+plan = [["B13"] * ROWS, ["B13"] * ROWS, ["B14"] * ROWS, ["B14"] * ROWS, ["B11"] * ROWS, ["B12"] * ROWS,
+        ["B10"] * (ROWS // 2) + ["B9"] * (ROWS // 2),
+        ["B8"] * 4 + ["B6"] * 2 + ["B4", "B2", "B0", "B3"] + ["B7"] * 4 + ["B5"] * 2]
+nets = {}
+for column, rows in enumerate(plan):
+    for row, net in enumerate(rows):
+        nets[row, column] = net
+        nets[mirror((row, column))] = PARTNERS.get(net, net)
 assert len(nets) == ROWS * COLUMNS
 
 # ==============================================================================
@@ -154,33 +134,59 @@ for row in range(-1, ROWS + 1):
 
 # Each active unit's bottom plate is widened to a tile of the whole pitch,
 # which takes the fringe of the strap above it and shields the tracks below.
-for row, column in nets:
-    box("Metal5", centre_x(column) - (PITCH_X - TILE_SPACE) / 2, centre_y(row) - (PITCH_Y - TILE_SPACE) / 2,
-        centre_x(column) + (PITCH_X - TILE_SPACE) / 2, centre_y(row) + (PITCH_Y - TILE_SPACE) / 2)
+# Tiles of one net merge. Where the next tile in the row belongs to another
+# net, each side stands back by GAP to cut the coupling between the nets.
+# Gaps under a strap stay at the minimum, because the strap's fringe reaches
+# the substrate through any wider gap and TOP gains capacitance to VSS.
+def reach(cell, step, net):
+    """Tile edge from the cell's centre line, towards a neighbour."""
+    neighbour = nets.get((cell[0] + step[0], cell[1] + step[1]))
+    pitch = PITCH_X if step[1] else PITCH_Y
+    if neighbour == net:
+        return pitch / 2
+    return (pitch - TILE_SPACE) / 2 - (GAP if step[1] and neighbour else 0.0)
+
+
+for (row, column), net in nets.items():
+    x, y = centre_x(column), centre_y(row)
+    box("Metal5", x - reach((row, column), (0, -1), net), y - reach((row, column), (-1, 0), net),
+        x + reach((row, column), (0, 1), net), y + reach((row, column), (1, 0), net))
 
 # ==============================================================================
 # Tracks
 # ==============================================================================
 
-# Each column carries its own nets on Metal2 tracks under its tiles, left
-# and right of the strap, and each unit drops a via stack onto its track. The
-# fixed dummy's net takes the innermost place, which lies under the bottom
-# dummy.
+# Each run of one net's tiles in a column drops through a via stack at its
+# lowest unit onto a Metal2 track of its own under the column, left or right
+# of the strap. Long and short tracks take turns outwards from the strap, so
+# no two long tracks run side by side.
+drops = {}
+for (row, column), net in sorted(nets.items()):
+    if nets.get((row - 1, column)) != net:
+        drops.setdefault((column, net), []).append(row)
+
 slots = {}
 for column in range(COLUMNS):
-    present = sorted({nets[row, column] for row in range(ROWS)}, key=lambda net: (net != "VSS", len(net), net))
-    assert len(present) <= 2 * TRACKS_PER_SIDE, f"column {column} holds {len(present)} nets"
-    per_side = (len(present) + 1) // 2
+    ranked = sorted((net for place, net in drops if place == column),
+                    key=lambda net: (-max(drops[column, net]), net))
+    assert len(ranked) <= 2 * TRACKS_PER_SIDE, f"column {column} holds {len(ranked)} nets"
+    per_side = (len(ranked) + 1) // 2
     pitch = (TRACK_LAST - TRACK_FIRST) / max(per_side - 1, 1)
-    for index, net in enumerate(present):
+
+    # two longest, two shortest, and so on, one of each pair a side
+    order = []
+    while ranked:
+        order += ranked[:2] + ranked[2:][-2:][::-1]
+        ranked = ranked[2:-2]
+    for index, net in enumerate(order):
         offset = TRACK_FIRST + (index // 2) * pitch
         slots[column, net] = round(centre_x(column) + (offset if index % 2 else -offset), 2)
 
 tops = {}
-for (row, column), net in nets.items():
-    x, y = slots[column, net], centre_y(row) + VIA_DROP
-    drop(x, y)
-    tops[column, net] = max(tops.get((column, net), y), y)
+for (column, net), rows in drops.items():
+    for row in rows:
+        drop(slots[column, net], centre_y(row) + VIA_DROP)
+    tops[column, net] = centre_y(max(rows)) + VIA_DROP
 
 # ==============================================================================
 # Top plate
