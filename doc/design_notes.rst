@@ -697,6 +697,7 @@ errors from 0.033 to 0.056 LSB against 0.028 LSB at tt without mismatch.
 **Bench without a supply.** The sign-off refused dac_weights because the deck
 never uses vdd, which the corners set. The array has no supply, and the row
 says so in its reason.
+
 9. Comparator layout
 ====================
 
