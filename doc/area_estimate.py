@@ -3,19 +3,16 @@
 # ------------------------------------------------------------------------------
 """Print an area estimate of each schematic block from its netlist.
 
-Capacitor units are counted at their drawn pitch (side plus the MIM.b space),
-and transistors at their gate area times a layout factor. Both factors are
-estimates, not a layout.
+Transistors are counted at their gate area times a layout factor, which is
+an estimate, not a layout.
 """
 
 import re
 import sys
 from pathlib import Path
 
-MIM_SPACE_UM = 0.6
-DAC_ROUTING = 1.5
-DEVICE_FACTOR = {"nitsar_comparator": 12.0, "nitsar_drivers": 12.0, "nitsar_decap": 1.3}
-SIDES = {"nitsar_dac": 2, "nitsar_drivers": 2, "nitsar_comparator": 1, "nitsar_decap": 1}
+DEVICE_FACTOR = {"nitsar_drivers": 12.0, "nitsar_decap": 1.3}
+SIDES = {"nitsar_drivers": 2, "nitsar_decap": 1}
 
 SCALE = {"u": 1.0, "n": 1e-3}
 
@@ -29,14 +26,6 @@ def length(text):
 
 def parameters(line):
     return dict(re.findall(r"(\w+)=([0-9.]+[un]?)", line))
-
-
-def dac_area(text):
-    units = [parameters(line) for line in text.splitlines() if " cap_cmim " in line]
-    if not units:
-        raise ValueError("no cap_cmim units found")
-    pitch = [(length(unit["w"]) + MIM_SPACE_UM) * (length(unit["l"]) + MIM_SPACE_UM) for unit in units]
-    return sum(pitch) * DAC_ROUTING
 
 
 def device_area(text, factor):
@@ -57,7 +46,7 @@ def main():
     print(f"{'block':<20} {'sides':>5} {'um2':>10}")
     for block, sides in SIDES.items():
         text = (circuit / f"{block}.spice").read_text()
-        area = dac_area(text) if block == "nitsar_dac" else device_area(text, DEVICE_FACTOR[block])
+        area = device_area(text, DEVICE_FACTOR[block])
         total += area * sides
         print(f"{block:<20} {sides:>5} {area * sides:>10.0f}")
     print(f"{'total':<20} {'':>5} {total:>10.0f}")

@@ -62,13 +62,16 @@ The crossings are defined in the following table.
 2. Results
 ==========
 
-The figures below come from one ``make -j5 crossings`` run on the drawn
-switch pair, extracted with its wiring capacitance, with the DACs, drivers,
-comparator, decap and logic cells as schematics. The benches are
-switch_droop, switch_sfdr, comparator, dac_settling and crossing_levels. The
-table reproduces build/crossings/crossings.csv of that run. Every run exited
-with status 0 and every row was met. The comparator's own target of 1.8 ns
-is given in parentheses.
+The figures below come from one ``make -j3 crossings`` run on the drawn
+switch pair, DAC and comparator, each extracted with its wiring
+capacitance, with the drivers, decap and logic cells as schematics. The
+benches are switch_droop, switch_sfdr, comparator, dac_settling and
+crossing_levels. The table reproduces build/crossings/crossings.csv of that
+run. Every row of the specification was met at every crossing. The
+comparator's own target of 1.8 ns was missed at slow_hot, at 1.862 ns
+against 2 ns for the specification, so that run exited with status 1. The
+case is listed in signoff/pending, since the project row holds the three
+sign-off corners only.
 
 .. list-table::
    :header-rows: 1
@@ -82,67 +85,67 @@ is given in parentheses.
      - ff_wcs
    * - switch_sfdr, dBc
      - at least 62
-     - 64.9
-     - 76.0
-     - 69.8
-     - 67.2
-     - 76.2
+     - 65.5
+     - 75.5
+     - 69.9
+     - 68.3
+     - 75.7
    * - switch_droop, mV
      - at most 1
-     - 0.0068
-     - 0.0092
-     - 0.0715
-     - 0.01
-     - 0.0597
+     - 0.0064
+     - 0.0085
+     - 0.0668
+     - 0.0093
+     - 0.0569
    * - comparator_delay, ns
      - at most 2 (1.8)
-     - 1.724
-     - 0.7036
-     - 1.181
-     - 1.549
-     - 0.9199
+     - 1.862
+     - 0.748
+     - 1.246
+     - 1.775
+     - 0.936
    * - dac_settling, LSB
      - at most 0.25
-     - 0.01973
-     - 0.01113
-     - 0.01128
-     - 0.016
-     - 0.01352
+     - 0.0157
+     - 0.0118
+     - 0.0117
+     - 0.0142
+     - 0.0133
    * - switch_gate_fall, ns
      - at most 3
-     - 1.147
-     - 0.4929
-     - 0.7536
-     - 1.105
-     - 0.5685
+     - 1.138
+     - 0.493
+     - 0.754
+     - 1.104
+     - 0.569
    * - switch_vgs_boost
      - at least 0.95
      - 0.9705
-     - 0.967
+     - 0.9670
      - 0.9625
      - 0.9648
      - 0.9721
    * - switch_edge_stress, V
      - at most 1.65
-     - 1.334
+     - 1.337
      - 1.407
-     - 1.286
-     - 1.398
+     - 1.280
+     - 1.393
      - 1.421
    * - switch_settled_margin, mV
      - at least 0
-     - 21.9
-     - 41.7
-     - 24.3
-     - 24.7
+     - 24.8
+     - 41.2
+     - 24.9
+     - 22.0
      - 40.0
    * - switch_sfdr_edge_stress, V
      - at most 1.65
-     - 1.243
+     - 1.244
      - 1.408
-     - 1.188
-     - 1.309
-     - 1.418
+     - 1.187
+     - 1.314
+     - 1.417
    * - switch_sfdr_settled_margin, mV
      - at least 0
      - 39.8
@@ -152,11 +155,11 @@ is given in parentheses.
      - 42.7
    * - crossing_levels_error, LSB
      - at most 2
-     - 0.2998
-     - 0.4002
      - 0.3998
-     - 0.001714
-     - 0.2998
+     - 0.3002
+     - 0.4002
+     - 0.2994
+     - 0.3002
    * - crossing_levels_decisions_min
      - exactly 9
      - 9
@@ -172,6 +175,6 @@ is given in parentheses.
      - 9
      - 9
 
-The least SFDR, 64.9 dBc, is at slow_hot. A best-fit line through only four
-levels can pass close to every code, as it does at ss_bcs. The run took 22.8 CPU-minutes, 4.1
-minutes on 8 cores.
+The least SFDR, 65.5 dBc, is at slow_hot. A best-fit line through only four
+levels can pass close to every code. The comparator bench drives CKC through
+the CLK buffer and the kit clock gate, as the macro does.

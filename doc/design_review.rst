@@ -380,3 +380,119 @@ following table.
        the edges where it changes. The report now gives 159.8 uW.
      - Row logic_power and the goal total_power_uw.
 
+
+5. Drawn front end
+==================
+
+The DAC and the comparator were drawn, and the drivers resized for the drawn
+array. The plan for this step was reviewed before the work by a reader who
+had no part in it (cases E3, E5, E7 and E8), and the drawn front end was
+read again, with short simulations of copies of the benches, by a reader who
+had no part in its layout (cases D1 to D7). Cases M1 to M3 come from runs of
+the project's own benches with changed stimuli on the landed design. The
+cases are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E3
+     - Each DAC step is attenuated by Ct/(Ct + Cp), so the group 7 step
+       falls 3.7 to 4.2 LSB short of its ideal share of VREF, sixteen times
+       a 0.25 LSB row, however well the units match.
+     - serious
+     - dac_weights takes each step's error against its share of the
+       array's own full scale and prints the common gain and Cp/Ct apart.
+       Cp/Ct of the whole front end has its own row.
+     - Rows dac_weights and dac_weights_mismatch (signoff/nitsar_dac.toml),
+       and cp_ct (model bench, every corner).
+   * - E5
+     - A twelve-finger ABBA input row gives XA four drains and XB three,
+       about 4 fF more on a 15 fF node, a systematic offset of several mV.
+     - serious
+     - Each input device is four two-finger units with the drain inside,
+       placed ABBAABBA with a dummy finger at each end facing TAIL.
+     - Row comparator_delay on the extracted comparator
+       (signoff/nitsar_comparator.toml). The comparator bench prints the
+       extracted XA - XB and OA - OB differences (0.008 and -0.045 fF).
+   * - E7
+     - A bar of 14 equal codes of 16 passes a correct model with a chance
+       of only 0.22 to 0.74, because a level near a transition flips on any
+       residual.
+     - minor
+     - The levels bench compares the model's unquantised level with each
+       transistor code and counts a miss only where the codes differ and
+       the level lies more than 0.2 LSB from the transition.
+     - Row model_misses at every corner, beside model_agreement.
+   * - E8
+     - Equal coupling from TOP to both halves of a group adds twice that
+       coupling to the step, 0.46 LSB on group 1 for 1.9 fF.
+     - minor
+     - No bottom-plate route runs under TOP wiring. The straps run over
+       their own units, and the bottom routes between them.
+     - Rows dac_weights and dac_carry (0.028 and 0.055 LSB at tt,
+       extracted).
+   * - D1
+     - With the first drawn array and comparator, the analog blocks drew
+       51.8 uW and the logic 166.7 uW at tt, 218.5 uW against the
+       specification's 200 uW. About 11 uW of the rise was VREF charge into
+       750 fF a side of coupling between bottom plates of different nets.
+     - serious
+     - The halves of each group take whole columns, which cuts that
+       coupling to 151 fF, and each driver input has its own load in the
+       SDC in place of one 28 fF figure for all.
+     - Rows analog_power and logic_power, and the goal total_power_uw.
+   * - D2
+     - The first drawn comparator took 1.93 ns at slow_cold against the
+       project's 1.8 ns, from 10.6 to 16.4 fF of wiring on each internal
+       node.
+     - serious
+     - The comparator was redrawn compactly, with tracks only as long as
+       their taps, and the clock buffer's delay stage restored to l=0.6u.
+     - Row comparator_delay_target at every corner, extracted.
+   * - D3
+     - Cp/Ct of the drawn front end reached 3.89% at fast_hot against the
+       3.5% of the range budget, and no row held it.
+     - serious
+     - The row cp_ct was added. The compact comparator cut its input wiring
+       from 5.5 to 3.7 fF and the DAC's TOP to VSS is 19.5 fF, which leaves
+       3.69% at fast_hot. The rest lies in the drawn switch pair, which this
+       step did not change, so the row stands in signoff/pending with its
+       figure.
+     - Row cp_ct at every corner (pending); rows levels_error,
+       overrange_high and overrange_low, which the range sets.
+   * - D4
+     - The comparator bench drove CKC from a buf_2, not from the clock gate
+       of the macro, and the first drawn comparator took 2.01 ns at ss,
+       1.08 V and 125 C with the real gate.
+     - serious
+     - The bench drives CKC through the CLK buffer and sg13g2_lgcp_1 as the
+       macro does. The compact comparator takes 1.85 ns there.
+     - Row comparator_delay; the slow_hot case of ``make crossings``.
+   * - D5
+     - The printed step errors of one code sum to zero, so the error at the
+       mid-scale carry is twice err_d8, and a 1.9 fF coupling on group 7
+       passed the 0.25 LSB row at 0.245 LSB with 0.49 LSB at the carry.
+     - minor
+     - dac_weights also prints the D8 step against the sum of all lower
+       steps and L0.
+     - Rows dac_carry and dac_carry_mismatch.
+   * - D6
+     - The planted comparator fault without the X reset devices was entered
+       nowhere, and it made the comparator faster (1.85 against 1.93 ns).
+     - minor
+     - It was replaced by a tail drawn at the cross pair's 0.4 um length.
+       The memory row it was aimed at is missed on the healthy design, so
+       it can't show a fault.
+     - Fault comparator_long_tail (row comparator_delay_target).
+   * - D7
+     - README and design notes quoted figures of earlier layouts, and the
+       design notes held a merge marker.
+     - minor
+     - Both were brought up to date.
+     - Read once more at the end of the step.

@@ -191,7 +191,9 @@ The Python code needs numpy, scipy, pytest and matplotlib
 CORNER=slow_cold` runs one bench at one corner, and `make flow` runs the
 logic through the OpenROAD flow into build/flow. `make -j5 crossings` runs
 the shortest bench of each block at five corner crossings and writes
-build/crossings/crossings.csv. `make plots` remakes the committed PNGs of the
+build/crossings/crossings.csv. `make sine` converts a coherent sine of 64
+samples through the whole circuit at tt and slow_cold, about 45 CPU-minutes
+a corner, and writes build/sine. `make plots` remakes the committed PNGs of the
 datasheet from the GDS and from the bench folders of the last `make
 signoff`.
 
@@ -212,7 +214,7 @@ signoff`.
 | rtl/nitsar_sar_core.sv          | clock-gated SAR register and DAC control             |
 | rtl/nitsar_sar.sv               | logic top with the CKC clock gate, for synthesis     |
 | rtl/lint.vlt                    | Verilator waivers for the kit's cell models          |
-| tb/                             | ngspice testbenches, logic testbench, the d_cosim wrapper and the crossings configuration |
+| tb/                             | ngspice testbenches, logic testbench, the d_cosim wrapper, and the crossings and sine configurations |
 | model/                          | behavioural model and the levels and model commands  |
 | measure/                        | measurement code with its tests in tests/            |
 | flow/                           | OpenROAD flow settings, SDC and the flow command     |
