@@ -17,6 +17,7 @@ BITS = 9
 LSB = FULL_SCALE / 2**BITS
 MID_CODE = 2 ** (BITS - 1) - 0.5
 INPUT_LEAD = 1e-9
+MISS_MARGIN = 0.2
 
 
 def best_fit(inputs, codes):
@@ -34,6 +35,22 @@ def best_fit(inputs, codes):
         "offset_lsb": intercept - MID_CODE,
         "max_error_lsb": float(np.max(np.abs(error))),
     }
+
+
+def model_misses(levels, codes, margin=MISS_MARGIN):
+    """Codes that differ from the model's where its unquantised level lies more than margin from their transition.
+
+    levels are the model's unquantised codes (code 300 spans 300 to 301),
+    codes the transistors'. Returns the count and the distance of each
+    level from the interval of its transistor code, in LSB.
+    """
+    levels, codes = np.asarray(levels, float), np.asarray(codes, float)
+    if len(levels) != len(codes) or not len(levels) or not np.all(np.isfinite(levels)):
+        raise MeasureError("the model's levels and the transistor codes do not pair up")
+    if np.any(codes != np.round(codes)):
+        raise MeasureError("a transistor code is not a whole number")
+    distance = np.maximum(np.maximum(codes - levels, levels - (codes + 1)), 0.0)
+    return int(np.count_nonzero(distance > margin)), distance
 
 
 def reset_release(table, vdd):

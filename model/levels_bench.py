@@ -11,7 +11,7 @@ import numpy as np
 from measure import levels
 from measure.waveform import MeasureError, read_table
 from model import parameters
-from model.nitsar_model import convert
+from model.nitsar_model import convert, level
 from model.spice import ROOT, Corner, SimulationError
 
 LEVELS = 16
@@ -77,15 +77,20 @@ def main():
         else:
             params, model_figures = parameters.measure(corner, blocks=("frontend_fast",))
             codes, _ = convert(inputs, params.silent())
-            record = ["input_v,code,model_code"]
-            record += [f"{value:.6f},{code},{model}" for value, code, model in zip(inputs, transistor, codes)]
+            unquantised = level(inputs, params)
+            misses, distances = levels.model_misses(unquantised, transistor)
+            record = ["input_v,code,model_code,model_level,miss_distance_lsb"]
+            record += [f"{value:.6f},{code},{model},{place:.3f},{distance:.3f}"
+                       for value, code, model, place, distance in zip(inputs, transistor, codes, unquantised, distances)]
             (corner.directory / "codes.csv").write_text("\n".join(record) + "\n")
             for index, code in enumerate(codes, start=1):
                 figures[f"model_code_{index:02d}"] = int(code)
             figures["model_error_lsb"] = int(np.max(np.abs(codes - transistor)))
+            figures["model_misses"] = misses
+            figures["model_miss_distance_lsb"] = float(np.max(distances))
             for name in ("gain", "offset_lsb"):
                 figures[f"model_{name}"] = model_figures[name]
-    except (SimulationError, MeasureError, OSError) as error:
+    except (SimulationError, MeasureError, OSError, ValueError) as error:
         print(f"levels: {error}", file=sys.stderr)
         return 1
 

@@ -149,3 +149,29 @@ def convert(vin_diff, params, rng=None):
 
     codes = decisions @ (2 ** np.arange(BITS - 1, -1, -1))
     return codes, decisions
+
+
+def level(vin_diff, params, span=4.0, steps=48):
+    """Unquantised code of each input, without noise: its code plus its place between the two transitions around it.
+
+    Each transition is found by bisection within span model LSB of the
+    input. A code with no transition on one side within span raises
+    ValueError, as at the ends of the range.
+    """
+    vin = np.atleast_1d(np.asarray(vin_diff, float))
+    quiet = params.silent()
+    codes, _ = convert(vin, quiet)
+
+    def transition(direction):
+        inside, outside = vin.copy(), vin + direction * span * params.lsb
+        if np.any(convert(outside, quiet)[0] == codes):
+            raise ValueError(f"no transition within {span} LSB of an input")
+        for _ in range(steps):
+            middle = (inside + outside) / 2
+            same = convert(middle, quiet)[0] == codes
+            inside = np.where(same, middle, inside)
+            outside = np.where(same, outside, middle)
+        return (inside + outside) / 2
+
+    low, high = transition(-1.0), transition(1.0)
+    return codes + (vin - low) / (high - low)

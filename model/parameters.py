@@ -376,6 +376,8 @@ def measure(corner, blocks=("switch", "mismatch", "noise", "frontend")):
         figures["input_gain"] = front["input_gain"]
         figures["dac_gain"] = front["dac_gain"]
         figures["gain"] = front["input_gain"] / front["dac_gain"]
+        # Cp/Ct with the fixed dummy unit counted in Cp, as the range budget does
+        figures["cp_ct_pct"] = (1 / front["dac_gain"] - 1) * 100
         figures["offset_lsb"] = front["offset"] / params.lsb
         figures["frontend_fit_lsb"] = front["fit_lsb"]
         if "frontend" in blocks:

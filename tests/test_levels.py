@@ -53,6 +53,41 @@ def test_best_fit_needs_matching_inputs():
 
 
 # ==============================================================================
+# Model misses
+# ==============================================================================
+
+def test_miss_counts_only_levels_clear_of_the_transition():
+    # levels 300.9 and 301.15 sit within 0.2 LSB of codes 301 and 300, and
+    # 299.7 and 299.25 lie 0.3 and 0.25 LSB from codes 300 and 298
+    count, distance = levels.model_misses([300.9, 301.15, 299.7, 299.25, 120.5], [301, 300, 300, 298, 120])
+    assert count == 2
+    assert np.allclose(distance, [0.1, 0.15, 0.3, 0.25, 0.0], atol=1e-9)
+
+
+@pytest.mark.parametrize("level, code", [(300.7, 300), (300.7, 302), (300.7, 298)])
+def test_miss_distance_on_either_side(level, code):
+    count, distance = levels.model_misses([level], [code])
+    expected = {300: 0.0, 302: 1.3, 298: 1.7}[code]
+    assert distance[0] == pytest.approx(expected)
+    assert count == int(expected > 0.2)
+
+
+@pytest.mark.parametrize("first, second", [(0.35, 0.1), (0.1, 0.35)])
+def test_miss_margin_in_either_order(first, second):
+    count, _ = levels.model_misses([200 - first, 100 + 1 + second], [200, 100])
+    assert count == 1
+
+
+def test_misses_need_paired_whole_codes():
+    with pytest.raises(MeasureError):
+        levels.model_misses([1.5, 2.5], [1])
+    with pytest.raises(MeasureError):
+        levels.model_misses([1.5], [1.5])
+    with pytest.raises(MeasureError):
+        levels.model_misses([float("nan")], [1])
+
+
+# ==============================================================================
 # Edges
 # ==============================================================================
 

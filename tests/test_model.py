@@ -10,7 +10,7 @@ import pytest
 
 from measure.waveform import MeasureError
 from model import parameters
-from model.nitsar_model import Parameters, convert, held, steps
+from model.nitsar_model import Parameters, convert, held, level, steps
 
 CASES = Path(__file__).parent / "cases"
 LSB = 1.6 / 512
@@ -63,6 +63,24 @@ def test_incomplete_step_leaves_residue_on_its_old_side():
     late, _ = convert(vin, replace(Parameters.ideal(), settling_lsb=(0.5,) + (0.0,) * 7))
     assert settled[0] == 383
     assert late[0] == 384
+
+
+def test_level_is_the_code_and_its_place_between_transitions():
+    vin = np.array([-0.7, -0.0012, 0.1234, 0.7]) + LSB / 7
+    ideal = level(vin, Parameters.ideal())
+    assert np.allclose(ideal, vin / LSB + 256, atol=1e-6)
+    assert np.array_equal(np.floor(ideal), convert(vin, Parameters.ideal())[0])
+
+
+def test_level_follows_gain_and_offset():
+    vin = np.array([-0.5, 0.5])
+    params = replace(Parameters.ideal(), dac_gain=0.97, offset=0.3 * LSB)
+    assert np.allclose(level(vin, params), (vin + 0.3 * LSB) / (0.97 * LSB) + 256, atol=1e-6)
+
+
+def test_level_without_a_transition_fails():
+    with pytest.raises(ValueError):
+        level([0.85], Parameters.ideal())
 
 
 def test_noise_needs_a_generator_and_repeats_with_its_seed():
