@@ -279,6 +279,89 @@ before the change (1 mV steps).
 Note that longer channels give a lower threshold in sg13_lv: 5u/0.54u drew
 about five times the current per unit W/L of 1u/0.13u at 0.6 V.
 
+**Threshold followed the previous decisions.** In whole-circuit runs the
+comparator decided against residues of up to 0.68 LSB, from D6 to D0. The
+comparator_memory bench (tb/comparator_memory.spice) drives it from both
+DACs and their drivers, sets the first residue to about +123, -123, +3.7 or
+-3.7 LSB, moves group 7 or group 2 as a decision would, and bisects the
+second residue in nine runs over 4 LSB. The residue is read where CKC rises,
+ahead of any activity in the comparator. On the schematic at tt the
+threshold was -0.29 LSB after a decision of 1 on +123 LSB and -0.03 LSB
+after one on +3.7 LSB, 0.32 LSB of memory.
+
+The waveforms showed no state left inside the comparator. X, O and the set
+nodes are back at their rails within 1 ns of the reset, and a run without
+the X reset devices or with TAIL held lower in reset by a leaker changed the
+error by less than 0.05 LSB. The cause lies outside the latch. When the tail
+turns on, the input pair's channels form and the X nodes fall, which pulls
+both top plates down by 10 to 11 mV within 0.3 ns. A decision moves one half
+of a group to VSS through an NMOS pull-down on one side and one half to VREF
+through a PMOS pull-up on the other, and the bottom plates on the weaker path
+follow the kick further. Part of the common-mode kick therefore reaches the
+comparator as a differential error while it integrates, +0.25 to +0.33 LSB
+after a group 7 step at tt, and its sign follows the DAC state. With the
+pull-ups four times wider the error reversed its sign (-0.5 LSB), which
+confirmed the path. At tt and slow_cold the pull-ups are the weaker path and
+the threshold favours the previous decisions. At fast_hot with 1.08 V the
+pull-downs are weaker and it opposes them (+0.27 LSB after group 7).
+
+The bench's baseline, before any change, is given in the following table
+(``signoff sim signoff/nitsar.toml comparator_memory --corner X --samples
+0``, schematic).
+
+=========================  ==========  =====================================
+Corner                     memory_lsb  Threshold after +123 / +3.7 LSB (LSB)
+=========================  ==========  =====================================
+tt                         0.321       -0.291 / -0.031
+slow_cold                  0.286       -0.267 / -0.019 (residue read at CLKI)
+fast_hot                   0.078       +0.050 / -0.027 (residue read at CLKI)
+fast_hot, 1.08 V           0.284       +0.266 / -0.018
+=========================  ==========  =====================================
+
+Seven changes were run through the bench at three corners, and are given in
+the following table. The pull-up and pull-down factors scale every driver of
+nitsar_drivers. Equal paths can't be kept over the corners by a width ratio,
+because the pull-ups are driven from VREF and the pull-downs from DVDD, and
+wide drivers would quadruple the load on the logic's outputs. The change to
+the comparator's clocking needs no other block and is kept.
+
+==  ===================================================  =====  =========  ========
+#   Change                                               tt     slow_cold  fast_hot
+==  ===================================================  =====  =========  ========
+1   tail clocked from CKC by two inverters, ahead of      0.096  0.091      0.013
+    the reset release by CLKI
+2   driver pull-ups 1.4 times wider                       0.035  0.044      0.394
+3   pull-ups 2.8, pull-downs 2 times wider                0.028  0.044      0.183
+4   pull-ups 3.45, pull-downs 3 times wider               0.099  0.083      0.042
+5   pull-ups 4.6, pull-downs 4 times wider                0.082  0.066      0.028
+6   pull-ups 5.2, pull-downs 4 times wider                0.050  0.041      0.060
+7   change 1, and the delay stage XB2N/XB2P at L = 1.5    0.034  0.029      0.004
+    um, which lengthens the lead of the tail
+==  ===================================================  =====  =========  ========
+
+In change 7 the tail turns on 0.075 ns after CKC at tt, and CLKI releases X
+and O 0.67 ns after CKC. The kick and its
+differential part die out while X and O are still held, and the residue that
+the latch resolves is the settled one. The changes to nitsar_comparator,
+which the layout must follow, are the following.
+
+==============  ========================  ==============================  ==========================================
+Device          Before                    After                           Reason
+==============  ========================  ==============================  ==========================================
+XT1N, XT1P      none                      0.3u/0.6u, CKC to CLKT1         tail clock, first inverter
+XT2N, XT2P      none                      0.5u/1u, CLKT1 to CLKT          tail clock, drives the tail alone
+XM0             gate on CLKI              gate on CLKT                    tail turns on ahead of the reset release
+XB2N, XB2P      0.15u/1.0u, 0.6u/1.0u     0.15u/1.5u, 0.6u/1.5u           longer lead of the tail over CLKI
+XB4N, XB4P      drives tail and resets    drives the four resets only     unchanged sizes
+XW15, XW16      none                      0.5 fF on CLKT1, 1 fF on CLKT   estimated wire loads of the new nets
+==============  ========================  ==============================  ==========================================
+
+The comparator's delay on the schematic is now 1.03, 1.49 and 0.91 ns at tt,
+slow_cold and fast_hot (``signoff sim signoff/nitsar.toml comparator``),
+against 1.05, 1.58 and 0.90 ns before, because X is already low when the
+reset is released. The tail draws current through the reset devices during
+the lead.
+
 6. Behavioural model
 ====================
 
@@ -322,6 +405,52 @@ comparator decided against residues of up to 0.43 LSB at D1 and D0 in 7 of
 16 conversions. The top-plate difference still moves by up to 0.75 LSB
 within 0.2 ns of the comparator's internal edge. The model has no term for
 this, and it is the first thing to add if the agreement grows.
+
+**Agreement counted by codes alone.** A level near a code transition flips
+on any residual of the model, so equal codes say little. The levels bench
+now also takes the model's unquantised level, its code plus its place
+between the model's two transitions around the input, found by bisection on
+the model without noise (model.nitsar_model.level). A level counts as a miss
+(levels.model_misses) only where the transistor code differs from the
+model's and the level lies more than 0.2 LSB from that code's interval.
+codes.csv in the run folder gives each level and its distance.
+
+**Two-level gain against the sixteen-level fit.** At fast_hot with 1.08 V
+(``signoff sim signoff/nitsar.toml levels --corner fast_hot --at vdd=1.08
+--samples 0``, switch extracted, the rest schematic) the model's gain from
+its front-end run was 1.0293 (2.93%), while the best fit of the transistor
+codes gave 2.75%, and four levels were one code apart. The front-end fit
+itself was sound. Its residues fit one input gain, offset and DAC gain within
+0.003 LSB, and a second sampling period ahead of the conversion gave the same
+gain (1.0292), so neither a nonlinear top plate nor the first sample after
+start-up was the cause. The front-end run reads residues, while the codes
+also carry the comparator's threshold, and that threshold followed the DAC
+state (section 5). At fast_hot with 1.08 V it opposed the previous decisions
+by 0.27 LSB after a group 7 step, and the further the input from mid-scale,
+the more units sit on unequal paths, so the codes were drawn toward
+mid-scale like a smaller gain. With the comparator's tail ahead of its reset
+release, the same run gives a best-fit gain error of 2.90% against the
+model's 2.93%. One level (+0.659 V) still differs by a code, with the
+model's level 0.013 LSB above the transition, and no level is a miss. The
+front-end run and the model needed no other change. Only the integration
+time of the noise estimate now starts at the tail clock (CLKT), since the
+tail no longer turns on with CLKI.
+
+The figures of the two runs are given in the following table.
+
+=====================================  ===========  ===========
+Figure, fast_hot at 1.08 V             Before       After
+=====================================  ===========  ===========
+levels.gain_error_pct                  2.748        2.898
+model gain from the front-end run      1.02926      1.02926
+levels.model_error_lsb                 1            1
+levels.model_misses                    2            0
+levels.max_error_lsb                   0.554        0.487
+=====================================  ===========  ===========
+
+The misses of the run before the change were counted afterwards from its
+codes.csv with measure.levels.model_misses, at -0.760 V (0.243 LSB) and
++0.456 V (0.260 LSB).
 
 7. Logic clocking and flow
 ==========================
