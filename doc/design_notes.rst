@@ -318,25 +318,28 @@ fast_hot                   0.078       +0.050 / -0.027 (residue read at CLKI)
 fast_hot, 1.08 V           0.284       +0.266 / -0.018
 =========================  ==========  =====================================
 
-Seven changes were run through the bench at three corners, and are given in
-the following table. The pull-up and pull-down factors scale every driver of
+Eight changes were run through the bench, at three corners unless a figure
+is missing, and are given in the following table. The pull-up and pull-down factors scale every driver of
 nitsar_drivers. Equal paths can't be kept over the corners by a width ratio,
 because the pull-ups are driven from VREF and the pull-downs from DVDD, and
 wide drivers would quadruple the load on the logic's outputs. The change to
-the comparator's clocking needs no other block and is kept.
+the comparator's clocking needs no other block and is kept, at a cost in
+power given below.
 
 ==  ===================================================  =====  =========  ========
 #   Change                                               tt     slow_cold  fast_hot
 ==  ===================================================  =====  =========  ========
-1   tail clocked from CKC by two inverters, ahead of      0.096  0.091      0.013
+1   tail clocked from CKC by two inverters, ahead of     0.096  0.091      0.013
     the reset release by CLKI
-2   driver pull-ups 1.4 times wider                       0.035  0.044      0.394
-3   pull-ups 2.8, pull-downs 2 times wider                0.028  0.044      0.183
-4   pull-ups 3.45, pull-downs 3 times wider               0.099  0.083      0.042
-5   pull-ups 4.6, pull-downs 4 times wider                0.082  0.066      0.028
-6   pull-ups 5.2, pull-downs 4 times wider                0.050  0.041      0.060
-7   change 1, and the delay stage XB2N/XB2P at L = 1.5    0.034  0.029      0.004
+2   driver pull-ups 1.4 times wider                      0.035  0.044      0.394
+3   pull-ups 2.8, pull-downs 2 times wider               0.028  0.044      0.183
+4   pull-ups 3.45, pull-downs 3 times wider              0.099  0.083      0.042
+5   pull-ups 4.6, pull-downs 4 times wider               0.082  0.066      0.028
+6   pull-ups 5.2, pull-downs 4 times wider               0.050  0.041      0.060
+7   change 1, and the delay stage XB2N/XB2P at L = 1.5   0.034  0.029      0.004
     um, which lengthens the lead of the tail
+8   change 7 with the tail split, 0.5 um on CLKT and     0.111
+    1.0 um on CLKI
 ==  ===================================================  =====  =========  ========
 
 In change 7 the tail turns on 0.075 ns after CKC at tt, and CLKI releases X
@@ -359,8 +362,21 @@ XW15, XW16      none                      0.5 fF on CLKT1, 1 fF on CLKT   estima
 The comparator's delay on the schematic is now 1.03, 1.49 and 0.91 ns at tt,
 slow_cold and fast_hot (``signoff sim signoff/nitsar.toml comparator``),
 against 1.05, 1.58 and 0.90 ns before, because X is already low when the
-reset is released. The tail draws current through the reset devices during
-the lead.
+reset is released. At fast_hot with 1.08 V memory_lsb is 0.026 LSB, against
+0.284 before.
+
+**Power and CPU time of the tail's lead.** During the lead the tail draws
+its full current through the four reset devices. The power bench at tt
+(``signoff sim signoff/nitsar.toml power --corner tt``, switch extracted)
+gives 47.6 uW of analog power, against 34.7 uW before, so with the routed
+logic's 159.8 uW the total is 207.4 uW, over the specification's 200 uW.
+This change can't be released until the logic comes down to its target of
+section 11.3 of the plan or the lead draws less. A tail split into 0.5 um on
+CLKT and 1.0 um on CLKI gave 0.111 LSB at tt (``comparator_memory``, change
+8), so the lead needs the full tail current. The whole-circuit runs also
+take longer, 828, 865 and 981 CPU-seconds for levels at tt, slow_cold and
+fast_hot against 504 and 534 before at tt and slow_cold, and 2.7 CPU-minutes
+for power against 1.7, which is over the levels ceiling of 11 minutes.
 
 6. Behavioural model
 ====================
@@ -431,7 +447,7 @@ the more units sit on unequal paths, so the codes were drawn toward
 mid-scale like a smaller gain. With the comparator's tail ahead of its reset
 release, the same run gives a best-fit gain error of 2.90% against the
 model's 2.93%. One level (+0.659 V) still differs by a code, with the
-model's level 0.013 LSB above the transition, and no level is a miss. The
+model's level 0.010 LSB above the transition, and no level is a miss. The
 front-end run and the model needed no other change. Only the integration
 time of the noise estimate now starts at the tail clock (CLKT), since the
 tail no longer turns on with CLKI.
@@ -442,7 +458,7 @@ The figures of the two runs are given in the following table.
 Figure, fast_hot at 1.08 V             Before       After
 =====================================  ===========  ===========
 levels.gain_error_pct                  2.748        2.898
-model gain from the front-end run      1.02926      1.02926
+model gain from the front-end run      1.02926      1.02925
 levels.model_error_lsb                 1            1
 levels.model_misses                    2            0
 levels.max_error_lsb                   0.554        0.487
@@ -451,6 +467,30 @@ levels.max_error_lsb                   0.554        0.487
 The misses of the run before the change were counted afterwards from its
 codes.csv with measure.levels.model_misses, at -0.760 V (0.243 LSB) and
 +0.456 V (0.260 LSB).
+
+With the change, the levels figures at each corner are given in the
+following table (switch extracted, the rest schematic). The whole-circuit
+runs are those of ``signoff sim signoff/nitsar.toml levels --corner X
+--samples 0``. The model's residues are now read where the tail clock
+rises, which was settled after those runs, so every model figure in the
+table was computed again by model.parameters and measure.levels from the
+frontend.txt and levels.txt that the runs left. The fast_hot run itself
+stopped with an error after its simulations, because its front-end deck
+was edited while it ran.
+
+=================  ==========  ==========  ==========  ===============  ============
+Corner             Gain error  Model gain  Max error   model_error_lsb  model_misses
+=================  ==========  ==========  ==========  ===============  ============
+tt                 2.680%      1.02714     0.494 LSB   0                0
+slow_cold          2.566%      1.02539     0.424 LSB   0                0
+fast_hot           2.957%      1.02933     0.473 LSB   0                0
+fast_hot, 1.08 V   2.898%      1.02925     0.487 LSB   1                0
+=================  ==========  ==========  ==========  ===============  ============
+
+Read where CLKI rises, as before, a large residue carried the channel charge
+of one input device, and the model bench's front-end fit was 0.5 to 0.7 LSB
+off with a Cp/Ct of 4.3 to 5.2%. Read where the tail clock rises, the fit is
+within 0.02 LSB and Cp/Ct is 2.9 to 3.4%.
 
 7. Logic clocking and flow
 ==========================
