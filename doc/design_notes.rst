@@ -372,8 +372,8 @@ gives 47.6 uW of analog power, against 34.7 uW before, so with the routed
 logic's 159.8 uW the total is 207.4 uW, over the specification's 200 uW.
 This change can't be released until the logic comes down to its target of
 section 11.3 of the plan or the lead draws less. A tail split into 0.5 um on
-CLKT and 1.0 um on CLKI gave 0.111 LSB at tt (``comparator_memory``, change
-8), so the lead needs the full tail current. The whole-circuit runs also
+CLKT and 1.0 um on CLKI drew 41.1 uW but gave 0.111 LSB at tt
+(``comparator_memory``, change 8), so the lead needs the full tail current. The whole-circuit runs also
 take longer, 828, 865 and 981 CPU-seconds for levels at tt, slow_cold and
 fast_hot against 504 and 534 before at tt and slow_cold, and 2.7 CPU-minutes
 for power against 1.7, which is over the levels ceiling of 11 minutes.
@@ -489,8 +489,10 @@ fast_hot, 1.08 V   2.898%      1.02925     0.487 LSB   1                0
 
 Read where CLKI rises, as before, a large residue carried the channel charge
 of one input device, and the model bench's front-end fit was 0.5 to 0.7 LSB
-off with a Cp/Ct of 4.3 to 5.2%. Read where the tail clock rises, the fit is
-within 0.02 LSB and Cp/Ct is 2.9 to 3.4%.
+off with a Cp/Ct of 4.3 to 5.2%. Read where the tail clock rises, the model
+bench (``signoff sim signoff/nitsar.toml model --corner X --samples 0``)
+fits within 0.011 LSB and gives a Cp/Ct of 3.15, 2.94 and 3.39% and an SNDR
+of 55.3, 55.3 and 55.2 dBFS at tt, slow_cold and fast_hot.
 
 7. Logic clocking and flow
 ==========================
