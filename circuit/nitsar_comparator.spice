@@ -8,35 +8,24 @@
 * Clock buffer
 * ==============================================================================
 
-* The long-channel second stage sets the delay from CKC to CLKI on both
-* edges, 0.67 ns at tt. The comparator therefore resets late and the DAC
-* settles in the low phase of the clock.
+* The long-channel second stage sets 0.45 ns from CKC to CLKI at tt
+* (0.6 ns at slow_cold) on both edges. The comparator therefore resets late
+* and the DAC settles in the low phase of the clock.
 XB1N  CLK1  CKC   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u         $ minimum, light load on the kit buffer
 XB1P  CLK1  CKC   AVDD AVDD sg13_lv_pmos w=0.6u  l=0.13u
-XB2N  CLK2  CLK1  VSS  VSS  sg13_lv_nmos w=0.15u l=1.5u          $ delay stage, L sets the delay and the tail's lead
-XB2P  CLK2  CLK1  AVDD AVDD sg13_lv_pmos w=0.6u  l=1.5u          $ four times the NMOS for equal edge delays
+XB2N  CLK2  CLK1  VSS  VSS  sg13_lv_nmos w=0.15u l=1.0u          $ delay stage, L sets the delay
+XB2P  CLK2  CLK1  AVDD AVDD sg13_lv_pmos w=0.6u  l=1.0u          $ four times the NMOS for equal edge delays
 XB3N  CLK3  CLK2  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u         $ restores a sharp edge
 XB3P  CLK3  CLK2  AVDD AVDD sg13_lv_pmos w=0.6u  l=0.13u
-XB4N  CLKI  CLK3  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u         $ drives four reset gates
+XB4N  CLKI  CLK3  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u         $ drives the tail and four reset gates
 XB4P  CLKI  CLK3  AVDD AVDD sg13_lv_pmos w=2u    l=0.13u
-
-* tail clock
-* The tail turns on straight from CKC, ahead of the release of the reset
-* devices by CLKI. The input pair's channels form and its common-mode kick
-* onto the top plates dies out while X and O are still held, because the
-* DAC's pull-ups and pull-downs do not absorb that kick equally and the
-* difference would follow the previous decisions.
-XT1N  CLKT1 CKC   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u         $ minimum, light load on the kit buffer
-XT1P  CLKT1 CKC   AVDD AVDD sg13_lv_pmos w=0.6u  l=0.13u
-XT2N  CLKT  CLKT1 VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u         $ drives the tail alone
-XT2P  CLKT  CLKT1 AVDD AVDD sg13_lv_pmos w=1u    l=0.13u
 
 * ==============================================================================
 * StrongARM latch
 * ==============================================================================
 
 * tail and input pair
-XM0   TAIL  CLKT  VSS  VSS  sg13_lv_nmos w=1.5u  l=0.13u         $ weak tail keeps gain ahead of M3/M4, yet 1.8 ns at ss, 1.08 V, 125 C
+XM0   TAIL  CLKI  VSS  VSS  sg13_lv_nmos w=1.5u  l=0.13u         $ weak tail keeps gain ahead of M3/M4, yet 1.8 ns at ss, 1.08 V, 125 C
 XM1   XA    INP   TAIL VSS  sg13_lv_nmos w=20u   l=0.2u  ng=6    $ 4 um2 for 10 mV offset at 3 sigma with the latch share, short L for high Vth and gm/Id
 XM2   XB    INN   TAIL VSS  sg13_lv_nmos w=20u   l=0.2u  ng=6    $ as XM1
 
@@ -91,9 +80,7 @@ XK2P  CMP   CMP_B AVDD AVDD sg13_lv_pmos w=0.15u l=0.5u
 XW1   CLK1   VSS cparasitic c=0.5f
 XW2   CLK2   VSS cparasitic c=0.5f
 XW3   CLK3   VSS cparasitic c=0.5f
-XW4   CLKI   VSS cparasitic c=3f                                 $ runs to four reset devices
-XW15  CLKT1  VSS cparasitic c=0.5f
-XW16  CLKT   VSS cparasitic c=1f                                 $ runs to the tail
+XW4   CLKI   VSS cparasitic c=3f                                 $ runs to the tail and four reset devices
 XW5   TAIL   VSS cparasitic c=1f
 XW6   XA     VSS cparasitic c=1f
 XW7   XB     VSS cparasitic c=1f

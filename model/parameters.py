@@ -22,13 +22,9 @@ HARMONICS = (2, 3, 4, 5)
 MISMATCH_UNITS = 256
 MISMATCH_SEED = 11
 
-# The residue is read where the comparator's tail clock reaches a tenth of
-# AVDD, before the input pair draws its channel charge from the top plates.
-# Read later, a large residue would carry that charge on one side only.
-# Integration runs from the middle of the tail clock's rise until the X
-# nodes have fallen about one NMOS threshold, as the cross-coupled pair
-# starts to conduct.
-TAIL_CLOCK = "v(xcomp.clkt)"
+# The residue is read where the comparator's internal clock reaches a tenth
+# of AVDD, before its kickback. Integration ends when the X nodes have fallen
+# about one NMOS threshold, as the cross-coupled pair starts to conduct.
 EDGE_LEVEL = 0.1
 INTEGRATION_DROP = 0.35
 
@@ -256,18 +252,18 @@ def ideal_path(code, vref):
 
 
 def edges(table, vdd, after):
-    """Times at which the comparator's tail clock starts to rise, and integration times."""
+    """Times at which the comparator's internal clock starts to rise, and ends of integration."""
     time = table["time"]
-    clock = table[TAIL_CLOCK]
+    clock = table["v(xcomp.clki)"]
     starts = crossings(time, clock, EDGE_LEVEL * vdd, "rise")
     middles = crossings(time, clock, vdd / 2, "rise")
     starts, middles = starts[starts > after], middles[middles > after]
     if len(starts) != BITS or len(middles) != BITS:
-        raise MeasureError(f"{len(starts)} tail clock edges after the sampling edge, {BITS} expected")
+        raise MeasureError(f"{len(starts)} comparator clock edges after the sampling edge, {BITS} expected")
     common = (table["v(xcomp.xa)"] + table["v(xcomp.xb)"]) / 2
-    falls = crossings(time, common, vdd - INTEGRATION_DROP, "fall")
     integration = []
     for middle in middles:
+        falls = crossings(time, common, vdd - INTEGRATION_DROP, "fall")
         later = falls[falls > middle]
         if not len(later):
             raise MeasureError(f"the comparator does not integrate after {middle * 1e9:.2f} ns")

@@ -206,7 +206,7 @@ XBCMP CMP_BUF CMP DVDD 0 sg13g2_buf_1
 * comparator's next edge. The runs append to frontend.txt in this order, each under its
 * own line of vector names.
 .control
-save v(topp) v(topn) v(ck_sample) v(xcomp.clkt) v(xcomp.xa) v(xcomp.xb)
+save v(topp) v(topn) v(ck_sample) v(xcomp.clki) v(xcomp.xa) v(xcomp.xb)
 set wr_singlescale
 set wr_vecnames
 set appendwrite
@@ -227,7 +227,7 @@ while c < 2
     reset
     let tstop = 45e-9 + 8.5*scale_now/120e6 + 2e-9
     tran 0.2n $&tstop
-    wrdata frontend.txt v(topp) v(topn) v(ck_sample) v(xcomp.clkt) v(xcomp.xa) v(xcomp.xb)
+    wrdata frontend.txt v(topp) v(topn) v(ck_sample) v(xcomp.clki) v(xcomp.xa) v(xcomp.xb)
     destroy all
     let s = s + 1
   end
