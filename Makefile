@@ -5,10 +5,10 @@
 PYTHON    ?= python3
 KLAYOUT   ?= klayout
 CONFIG    := signoff/nitsar.toml
-SWITCH    := signoff/nitsar_switch.toml
+CONFIGS   := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 COSIM     := build/rtl/nitsar_cosim.vvp
 RTL       := rtl/nitsar_sar_core.sv
-GDS       := build/layout/nitsar_switch.gds
+GDS       := build/layout/nitsar_switch.gds build/layout/nitsar_dac.gds build/layout/nitsar_comparator.gds
 KIT_CELLS := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_udp.v sg13g2_stdcell.v)
 PACKAGES  := build/packages.stamp
 BENCH     ?= levels
@@ -16,7 +16,7 @@ CORNER    ?= tt
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all build layout plots convert sim flow test pytest signoff lint crossings clean
+.PHONY: all build layout plots convert sim flow test pytest signoff lint crossings sine clean
 
 all: build convert
 
@@ -54,14 +54,19 @@ circuit/nitsar_dac.spice: circuit/nitsar_dac.py
 
 layout: $(GDS)
 
-$(GDS): layout/nitsar_switch.py
+build/layout/%.gds: layout/%.py
 	mkdir -p $(dir $@)
-	$(KLAYOUT) -zz -r layout/nitsar_switch.py -rd output=$@
+	$(KLAYOUT) -zz -r $< -rd output=$@
 
 # The committed PNGs are remade by hand, never by CI. The model spectrum and
 # the levels plot read the bench folders of the last `make signoff`.
-plots: $(GDS) $(PACKAGES) layout/plot_switch.py doc/plots.py
-	$(KLAYOUT) -zz -r layout/plot_switch.py -rd gds=$(GDS) -rd png=doc/nitsar_switch_layout.png
+plots: $(GDS) $(PACKAGES) layout/plot_layout.py doc/plots.py
+	$(KLAYOUT) -zz -r layout/plot_layout.py -rd gds=build/layout/nitsar_switch.gds \
+		-rd png=doc/nitsar_switch_layout.png -rd width=1200 -rd height=640
+	$(KLAYOUT) -zz -r layout/plot_layout.py -rd gds=build/layout/nitsar_dac.gds \
+		-rd png=doc/nitsar_dac_layout.png -rd width=800 -rd height=560 -rd layers=1,8,10,30,36,67,126
+	$(KLAYOUT) -zz -r layout/plot_layout.py -rd gds=build/layout/nitsar_comparator.gds \
+		-rd png=doc/nitsar_comparator_layout.png -rd width=900 -rd height=650
 	$(PYTHON) doc/plots.py --runs build/signoff/nitsar/spec --doc doc
 
 # ==============================================================================
@@ -104,6 +109,16 @@ crossings: $(foreach crossing,$(CROSSINGS),build/crossings/$(crossing).csv)
 	cat build/crossings/crossings.csv
 
 # ==============================================================================
+# Whole-circuit sine, outside CI
+# ==============================================================================
+
+# 64 conversions of a coherent sine at tt and slow_cold, about 35 CPU-minutes
+# a corner. The codes of each run are kept in its folder as codes.txt.
+sine: build
+	signoff sim tb/sine.toml sine --corner tt,slow_cold --samples 0 --out build/sine -j 2
+	cat build/sine/spec/values.csv
+
+# ==============================================================================
 # Tests and sign-off
 # ==============================================================================
 
@@ -112,9 +127,10 @@ test: pytest signoff
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs even after one has failed, and the target fails
+# if any did.
 signoff: build
-	signoff run $(CONFIG)
-	signoff run $(SWITCH)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -81,6 +81,15 @@ transient plot was lost at ``destroy all`` and is now defined before the
 loop. ``tran 20p`` tripled the CPU time for the same errors within 3e-5 LSB,
 so the bench uses a step of 0.1 ns.
 
+**Over-range operating point by the transient fallback.** The over-range
+bench held its inputs at 0.6 V from t = 0 while every supply started at 0 V.
+At slow_cold and fast_hot, gmin and source stepping both failed and ngspice
+fell back to a transient operating point, which signoff notes. The inputs
+now ramp from 0 V with the supplies, and the operating point converges at
+every corner with the same codes (``signoff sim signoff/nitsar.toml
+overrange --corner slow_cold``). The sine bench starts its inputs the same
+way.
+
 3. Sampling switch
 ==================
 
@@ -278,6 +287,40 @@ before the change (1 mV steps).
 
 Note that longer channels give a lower threshold in sg13_lv: 5u/0.54u drew
 about five times the current per unit W/L of 1u/0.13u at 0.6 V.
+
+**Delay of 2.65 ns at slow_cold on the first drawn comparator.** The drawn
+wiring came out far above the schematic's estimates: 3.4 to 4.7 fF on CLK1
+to CLK3 against 0.5 fF, 13 fF on CLKI against 3 fF and 16 fF on OA and OB
+against 1.5 fF (extracted, ``signoff sim signoff/nitsar_comparator.toml
+comparator --corner slow_cold``). CKC to CLKI took 0.95 ns against 0.53 ns
+on the schematic, and CLKI to SETA 1.21 ns against 0.79 ns. With the
+capacitance of the clock nets taken out of that netlist by hand the delay
+was 1.95 ns, and with that of OA and OB taken out 2.17 ns. The layout was
+reworked in three steps (section 9), which gave 2.48, 2.00 and 1.99 ns.
+XB2N and XB2P then went from l=1u to l=0.3u, so that the buffer keeps its
+delay with the drawn wiring, 0.52 ns from CKC to CLKI at slow_cold and
+0.34 ns at tt. The comparator then takes 1.93 ns at slow_cold. A wider
+XB3 and XB4 left the time from CLKI to SETA unchanged, so they were kept.
+
+**comparator_delay_target missed at slow_cold.** The extracted comparator
+takes 1.20, 1.93 and 0.96 ns at tt, slow_cold and fast_hot (``signoff sim
+signoff/nitsar.toml comparator --corner CORNER --samples 0``), against the
+project's 1.8 ns. The specification's 2 ns holds at every corner. Of the
+1.93 ns, 0.52 ns is the clock buffer, 1.10 ns the StrongARM up to SETA and
+0.31 ns the set driver, against 0.53, 0.79 and 0.16 ns on the schematic.
+The attempts are the four layouts and the buffer change above. The rest
+sits in the drawn capacitance of OA, OB, XA, XB and TAIL (10.6 to 16.4 fF
+each), which a stronger tail would cut at the cost of the offset budget.
+The row was left unmet at 1.93 ns.
+
+**comparator_delay_target met on the compact layout.** The redrawn layout of
+section 9 carries 5.7 to 11.4 fF on those nodes. XB2N and XB2P went back
+from l=0.3u to l=0.6u, which restores the buffer's delay to 0.41 ns from CKC
+to CLKI at tt and 0.59 ns at slow_cold, near the 0.5 ns of section 3. The
+extracted comparator then takes 1.13, 1.77 and 0.93 ns at tt, slow_cold and
+fast_hot (``signoff sim signoff/nitsar.toml comparator --corner
+tt,slow_cold,fast_hot --samples 0 -j 2``). With l=1u the buffer took 0.92 ns
+at slow_cold on an early draft of that layout, and the comparator 2.21 ns.
 
 **Threshold followed the previous decisions.** In whole-circuit runs the
 comparator decided against residues of up to 0.68 LSB, from D6 to D0. The
@@ -541,3 +584,377 @@ NITSAR_SDC. The platform also takes ABC's clock period from the first
 **Tracks off the cell grid.** The platform's track pitches miss the cell
 grid, so flow/tracks.tcl sets 0.48 um in x and 0.42 um in y on Metal1 to
 Metal5, and flow/fastroute.tcl a layer adjustment of 0.3.
+
+8. DAC layout
+======
+
+
+layout/nitsar_dac.py draws one side of the array, and both sides are
+instances of it. The 256 units sit on a 16 by 16 grid at a pitch of 8.0 um
+by 4.0 um inside a ring of 68 dummy units whose plates are both on VSS. Each
+group's A and B halves take the two cells of pairs mirrored through the array
+centre, so the group's centroid is the centre, and of each pair A takes the
+cell that keeps its own centroid nearest the centre. L0, the fixed dummy and
+group 1 hold the four centre cells. The top row, with its mirror in the
+bottom row, holds the groups in binary proportion (8 units of group 7, 4 of
+group 6, 2 of group 5, 1 each of groups 4 and 3). The rest of the array is
+filled from the centre out. Each group's two halves together have their
+centroid exactly at the centre. Each half alone has its centroid within 0.19
+cell pitches of the centre for groups 4 to 7 and within 0.5 for groups 1 and
+2, and for group 3, whose top-row unit lies at the edge, 1.25 pitches away
+in each direction.
+
+TOP runs on TopMetal1 as one strap over each column of units. The straps
+join over the top half of the top row, and one exit runs up between two
+dummies to the TOP pin on the switch edge. Each unit's Metal5 bottom plate is
+widened to a tile of the whole pitch, so the strap above a unit couples to
+that unit's own bottom plate. The bottom plates drop through a via stack to
+Metal2 tracks under the tiles of their own column, clear of the straps, and
+the tracks end on Metal3 buses below the array, with one Metal4 pin for each
+of B0 to B14 on the driver edge. No bottom-plate route runs under TOP wiring.
+A substrate tie ring surrounds the cell.
+
+The extracted figures below come from ``signoff extract
+signoff/nitsar_dac.toml nitsar_dac`` on the final layout (Magic, capacitance
+only), with the couplings summed from the Cw elements.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling of TOP
+     - Extracted
+   * - to VSS
+     - 20.2 fF
+   * - to each bottom net, per unit
+     - 0.48 to 0.57 fF
+   * - to all bottom nets
+     - 134 fF
+
+The dac_weights bench (``signoff run signoff/nitsar_dac.toml``, extracted
+array with kit capacitors of 17 fF and 25 fF on each top plate for the
+comparator and the off switch pair) gives a worst weight error of 0.037, 0.034
+and 0.041 LSB at tt, slow_cold and fast_hot, and 0.024 to 0.083 LSB in eight
+mismatch samples at tt. It gives a common gain of 0.9734, 0.9740 and 0.9728,
+and a Cp/Ct of 2.73, 2.67 and 2.80% with those loads. On the schematic
+(``--schematic``) the gain at tt is 0.9806 and the worst error 7e-6 LSB.
+
+**Top-plate wiring of 56 fF to VSS.** The first layout kept each bottom plate
+at the PCell's 3.5 um, routed the bottom plates on Metal4 in 4 um channels
+between the columns, and took each strap through the dummy row into a
+TopMetal1 bus above it. Magic gave 56 fF from TOP to VSS, which would have
+taken the front end's Cp/Ct over 3.5% at fast_hot. Magic keeps most of a
+TopMetal1 edge's fringe on the substrate even over Metal5, and only a
+neighbouring TopMetal1 edge within its 8 um halo takes it away. A single 1.64
+um strap 100 um long gave 8.5 fF to the substrate alone and 6.1 fF over a
+7.26 um Metal5 plate, and the array at a column pitch of 10 um gave 58 fF.
+The bottom plates became full-pitch tiles, the column pitch stays at 8 um so
+that the straps shield each other, and the straps join over the top row
+instead of in a bus beyond the dummies, which gave 20 fF.
+
+**Join over the top row.** A TopMetal1 join over a row adds about 0.4 fF of
+coupling to the bottom plate of every unit in that row. With the top row all
+of group 7, that is about 0.4 LSB of weight error. The top row now holds the
+groups in binary proportion, so each group gains its share.
+
+**Bottom plates too heavy for the drivers.** With Metal4 tracks at a pitch of
+0.48 um under the tiles, B7 carried 145 fF of wiring against 66 fF of units,
+and dac_settling gave 0.207 LSB at tt (``signoff sim signoff/nitsar.toml
+dac_settling --corner tt --samples 0``, extracted DAC) against 0.014 LSB on
+the schematic. Metal2 tracks at a pitch of 0.6 um gave 0.057 LSB at tt, and
+2.03 LSB at slow_cold. Tracks spread over the width under each column and
+buses at a pitch of 1 um gave 0.033 LSB at tt, 1.03 LSB at slow_cold and
+0.023 LSB at fast_hot. The row is unmet at slow_cold. The extracted wiring is
+0.6 to 1.5 times the units' own capacitance on groups 4 to 7 (94 fF on B7,
+147 fF on B9, 277 fF on B11, 310 fF on B13), and the drivers were sized for
+the schematic's estimate of 1 fF plus 0.25 fF a unit. With Metal4 tracks,
+about half of it was on the tracks and half between neighbouring tiles. In
+Magic runs of variants of the layout, gaps of 1 um between the tiles away
+from the straps cut it by 9 to 21% at the cost of 3 to 6 fF more from TOP to
+VSS, and tracks alternating between Metal2 and Metal3 cut it by 13%. Neither
+comes near the half that slow_cold needs, so the drivers must be sized for
+the extracted array.
+
+In a scratch copy that was not kept, twice the present transistor widths
+in the drivers of groups 3 to 7 gave 0.033 LSB at slow_cold (``signoff sim
+signoff/nitsar.toml dac_settling --corner slow_cold --samples 0``, extracted
+DAC). Twice the widths of groups 4 to 7 alone left group 3 at 0.46 LSB.
+
+With the extracted DAC in the whole circuit, the other benches at tt (``signoff
+sim signoff/nitsar.toml BENCH --corner tt --samples 0``, switch and DAC
+extracted) gave a comparator delay of 1.05 ns, a switch SFDR of 69.3 dBc, and
+a model SNDR of 55.3 dBFS with a DAC gain of 0.9694 from the front-end run,
+a Cp/Ct of 3.16%. The model at fast_hot gave a DAC gain of 0.9666, a Cp/Ct of
+3.46% against 3.5%.
+
+**Levels run over its CPU ceiling.** The levels run at tt (``signoff sim
+signoff/nitsar.toml levels --corner tt --samples 0``, switch and DAC
+extracted) converts within 0.47 LSB with a gain error of 2.96%, an offset of
+0.13 LSB and the model within 1 LSB, but the command took 781 CPU-seconds
+(741 in its whole-circuit run), over the 12 CPU-minutes allowed on the drawn
+front end and against 8.4 CPU-minutes in the last clean-clone run with the
+schematic DAC. Each extracted side holds 324 cap_cmim
+units, the 68 ring dummies among them, and 136 couplings between its nets.
+
+**Off-grid tracks.** Spreading the tracks gave coordinates off the 5 nm grid.
+Track places are rounded to 10 nm.
+
+**Metal4 pads too close.** The via-stack pads of the outermost tracks of two
+neighbouring columns were 0.2 um apart against M4.b. The outermost track sits
+3.6 um from its column centre.
+
+**Mismatch of the extracted units.** Magic writes the units with no mm_ok.
+The kit's mismatch libraries, which the mismatch samples load, give cap_cmim
+mm_ok=1 by default, so the extracted units draw their mismatch. The run's
+netlist holds the units without mm_ok, and the eight samples gave errors
+from 0.024 to 0.083 LSB against 0.037 LSB at tt without mismatch.
+
+**Bench without a supply.** The sign-off refused dac_weights because the deck
+never uses vdd, which the corners set. The array has no supply, and the row
+says so in its reason.
+9. Comparator layout
+====================
+
+layout/nitsar_comparator.py draws the comparator in three rows with
+horizontal Metal3 tracks in four channels, C0 below the input row, C1 above
+it, C2 between the NMOS and PMOS rows and C3 above the PMOS row. The input
+pair is one row of eighteen fingers of 2.5 um, eight two-finger units
+ABBAABBA with the drains inside and one dummy finger at each end, whose gate
+is on VSS and whose sides are both on TAIL. XA and XB then have four drains
+each. INP and INN run in C0 only, and the dummy gates go down to the tie ring
+on Metal1, so no VSS track runs beside the inputs. TAIL, XA and XB run in C1.
+The tail XM0 sits in the middle of the NMOS row, turned over so that TAIL
+stays in C1 and its gate comes up into C2. The cross pair is drawn as two
+columns beside it, XM3 under XM5 and XM4 under XM6, each pair of devices on
+one poly gate across C2, and the reset devices follow in the PMOS row. The
+first inverters of the latch and the clock buffer stand in columns on the
+left, the latch drivers and keepers on the right. CMP and CMP_B cross the
+core in C3, away from the supplies. The NMOS sources of the columns go down
+to a Metal1 bus on each side that ends on the substrate tie ring around the
+cell. Every port is labelled on metal in the top cell.
+
+Each track runs from its first tap to its last, and no track is drawn as a
+shield. The X and O nets are mirrored about the centre line. OA and OB each
+run from their own latch inverter to the gate of the opposite column, so
+they overlap only over the middle 2.4 um. In C2 each O track lies next to
+the other and to one X track of its own side, and XA and XB have a second
+track each so that both O tracks see the same neighbours. The two TAIL
+tracks of C1 do the same for XA and XB. Metal4 feeds join the tracks of XA,
+XB, CLKI, CMP and CMP_B across channels.
+
+The schematic says what is drawn. Each input device is four instances of
+w=5u ng=2 a side with the two dummies, which LVS matches after it merges
+the fingers and drops the shorted dummies. XM0, XM3 to XM6, XB4N and XB4P
+carry ng=2 as drawn, and XB2N and XB2P have l=0.6u (section 5).
+
+The figures below are from the extracted comparator. The delays come from
+``signoff sim signoff/nitsar.toml comparator --corner tt,slow_cold,fast_hot
+--samples 0 -j 2`` (comparator and DAC extracted), the stage delays from a
+copy of that run's deck with measurements of CLKI and SETA added, and the
+node figures from measure/node_balance.py on the run's netlist. They count
+every extracted capacitor on the node, the one between the pair included.
+The last two rows come from ``signoff run signoff/nitsar_comparator.toml``
+(SIGNOFF PASS, with comparator_delay of 1.13, 1.77 and 0.93 ns).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 16 18
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - comparator_delay, ns (at most 2, project 1.8)
+     - 1.13
+     - 1.77
+     - 0.93
+   * - CKC to CLKI, ns
+     - 0.41
+     - 0.59
+     - 0.33
+   * - CLKI to SETA at +2 mV, ns
+     - 0.56
+     - 0.93
+     - 0.47
+   * - XA and XB, fF
+     - 8.40, 8.39
+     -
+     -
+   * - OA and OB, fF
+     - 5.67, 5.71
+     -
+     -
+   * - TAIL, fF
+     - 11.43
+     -
+     -
+   * - INP and INN, fF
+     - 3.69, 3.08
+     -
+     -
+   * - Area, um2
+     - 1239.7
+     -
+     -
+   * - Wiring capacitance, fF
+     - 66.2
+     -
+     -
+
+The cell is 42.7 x 29.1 um, against 51.4 x 36.8 um (1888 um2, 109.8 fF of
+wiring) for the first layout. The tie ring follows the last column on each
+side, so the buffer side is 3.2 um wider than the latch side. Of the slow_cold delay, 0.59 ns is the clock
+buffer, 0.93 ns the StrongARM up to SETA and 0.25 ns the set driver, against
+0.52, 1.10 and 0.31 ns on the first layout. XA to XB differs by 0.008 fF and
+OA to OB by -0.046 fF. Spacing the C1 tracks 0.9 um apart in place of
+0.3 um took the coupling between XA and TAIL only from 4.66 to 3.85 fF, so
+most of it lies in the input row itself. INP carries 0.6 fF more than INN,
+mostly to VSS (2.26 against 1.53 fF). Its track is the further one from the
+row, and its stubs cross the INN track. The offset of the drawn comparator
+was not measured.
+
+**Top-plate capacitance.** The model bench (``signoff sim signoff/nitsar.toml
+model --corner tt,fast_hot --samples 0 -j 2``, switch, DAC and comparator
+extracted) gives the figures below, with Cp/Ct taken as 1/dac_gain - 1. The
+columns for the schematic comparator come from the same command on a copy
+of signoff/nitsar.toml without the comparator's layout key, in the same
+work tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - fast_hot
+     - tt, schematic comparator
+     - fast_hot, schematic comparator
+   * - dac_gain
+     - 0.96696
+     - 0.96389
+     - 0.96826
+     - 0.96530
+   * - top_cap_ff
+     - 2335.6
+     - 2132.5
+     - 2332.6
+     - 2129.5
+   * - Cp/Ct, % (at most 3.5)
+     - 3.42
+     - 3.75
+     - 3.28
+     - 3.60
+
+The drawn comparator adds 0.14% at tt and 0.15% at fast_hot to Cp/Ct,
+against about 0.4% for the first layout. The budget of 3.5% is met at tt and
+missed at fast_hot by 0.25%. It is missed there by 0.10% with the schematic
+comparator too, so the miss does not come from the drawn wiring alone. Note
+that section 8 gives 3.46% at fast_hot with the schematic comparator, from
+an earlier run, and the cause of the difference was not looked into. The
+comparator noise estimate is 267 uV at tt and 352 uV at fast_hot, against
+293 and 379 uV with the schematic comparator, and sndr_dbfs is 55.42 and
+55.25.
+
+**Wrong decision at +2 mV.** The first extraction put 1.66 fF between CLKI
+and OA against 0.37 fF to OB, because the OA track ran beside the CLKI track
+in the top channel. OB fell first for +2 mV and comparator_delay found no
+rising CMP at tt. Each X and O track was then given a twin of equal length
+and equal neighbours, and shield tracks ran beside the X and O tracks and
+the inputs, which gave 0.04 fF between XA and XB and 0.002 fF between OA and
+OB.
+
+**Shields and crossings slowed the decision.** That layout took 2.65 ns at
+slow_cold. The buffer and latch nets each ran through all three channels on
+Metal4 feeds up to 17 um long. The inverters beside the core then shared a
+poly gate across the middle channel and kept their nets in it (2.48 ns).
+SETA then crossed the core at 8.7 fF from a 0.5u pull-up, so the latch was
+split and CMP, driven by 1u devices, crosses instead. OA and OB had 2 fF of
+coupling to each other and 3.5 fF to AVDD, so they and CMP and CMP_B were
+given an empty slot from each other and from their shields (1.99 ns with XB2
+at l=0.4u).
+
+**Via2 and Metal2 space at the O stubs.** The drains of XM3 and XM5 met
+their track 0.26 um apart. XM5 to XM10 were placed 0.75 um further out.
+
+**Via2 width at the clock buffer.** The long-channel PCells of the two kinds
+place their strips 0.06 um apart, so two Via2 overlapped. Each PMOS of a
+column is moved so that its drain lies over the NMOS drain.
+
+**First layout mostly empty.** Its tracks ran nearly the whole width of the
+cell whatever the span of their taps, and the nets ran through three
+channels with shield tracks beside them. XA, XB, OA, OB and TAIL carried
+10.6 to 16.4 fF each, INP and INN 5.5 and 5.3 fF, and comparator_delay_target
+was missed at 1.93 ns at slow_cold. The redrawn layout runs each track from
+its first tap to its last, draws no shield, keeps the cross pair's drains
+and gates in C2 as two columns and the X nets in C1 and C2 only.
+
+**Metal2 of the tail met the X stubs.** The first compact draft took the
+stubs of XM0's TAIL strips down to both TAIL tracks, with their centres
+0.07 um from those of the XA stubs of the input row's middle units. XM0 now reaches the upper TAIL track
+only, and the stubs of the row's two end strips join the two tracks.
+
+**NW.f at the tie ring.** With the ring 1.5 um beyond the end well taps, the
+NWell came 0.19 um from the ring's P+ tap. The ring now sits 1.6 um out.
+
+**Twins drawn twice as long.** OA and OB are mirror images, but the script
+first gave every pair of twins the union of their spans, so each O track ran
+across both sides. Twins are now widened only where they are not mirror
+images (INP and INN).
+
+**Delay of 2.21 ns at slow_cold on the first compact draft**, with XB2 back
+at l=1u (0.92 ns from CKC to CLKI, 0.99 ns from CLKI to SETA, 0.29 ns from
+SETA to CMP). The steps that followed, each checked with ``signoff sim
+signoff/nitsar.toml comparator --corner slow_cold --samples 0``, are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 15 15
+
+   * - Change
+     - Rise, ns
+     - Fall, ns
+   * - TAIL, XA and XB tracks of C1 two slots apart, VSS of the column NMOS
+       on a Metal1 bus to the ring, CMP and CMP_B in C3 (XB2 at l=1u)
+     - 2.12
+     - 2.05
+   * - CLKI, CMP and CMP_B landings moved into the free ends of C2, AVDD one
+       slot nearer the NMOS row
+     - 2.17
+     - 1.98
+   * - XB2 at l=0.6u
+     - 1.91
+     - 1.72
+   * - AVDD next to the X track, reset devices swapped, C2 narrowed, SETA
+       and CMP moved away from AVDD
+     - 1.85
+     - 1.69
+   * - CLKI landing beside both O tracks
+     - 1.80
+     - 1.73
+   * - Long-channel gates narrowed to 0.2 um across C2, C2 margins cut
+     - 1.77
+     - 1.70
+
+**Clock edge kicked OA alone.** With the CLKI feed to XM0's gate landing on
+one short track in the middle of C2, beside the OA track, the extraction put
+0.167 fF between CLKI and OA against 0.081 fF to OB, which no node total
+showed. The rising clock then slowed every decision of +2 mV, and the rise
+at slow_cold took 1.85 ns against 1.69 ns for the fall. The feed now lands
+on two short tracks, one beside each O track (0.168 and 0.166 fF, 1.80 and
+1.73 ns).
+
+**X tracks on one side of the O tracks.** A single C2 track for each X net,
+XA below OA and XB above OB, gave XA 8.14 fF and XB 8.82 fF. The second X
+track was kept.
+
+**Gates joined on Metal2.** Each column device's gate contacted beside its
+own row and joined on Metal2 across C2 left OA at 6.05 fF against 6.03 fF
+with the poly, since the Metal2 then ran beside the column's other stubs,
+and it broke M1.b in 17 places. The shared poly was kept, narrowed to
+0.2 um on the long-channel columns.
+
+**Wiring that sets the delay.** In copies of the slow_cold run with the
+extracted capacitors of some nets deleted by hand, outside the project's
+benches, the rise at slow_cold fell from 1.91 ns by 0.22 ns without those of
+OA and OB, 0.14 ns without the four SET nets, 0.09 ns without XA and XB,
+0.07 ns without CMP and CMP_B and 0.02 ns without TAIL.

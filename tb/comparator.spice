@@ -42,11 +42,10 @@ XDRN 0 0 DVDD 0 DVDD 0 DVDD 0 DVDD 0 DVDD 0 DVDD 0 DVDD
 XDACP INP BP0 BP1 BP2 BP3 BP4 BP5 BP6 BP7 BP8 BP9 BP10 BP11 BP12 BP13 BP14 0 nitsar_dac
 XDACN INN BN0 BN1 BN2 BN3 BN4 BN5 BN6 BN7 BN8 BN9 BN10 BN11 BN12 BN13 BN14 0 nitsar_dac
 
-* estimated top-plate loads
-XLSP INP 0 cparasitic c=25f   $ off switch and its dummy
+* off switch and its dummy, estimated
+* The top-plate wiring is the drawn DAC's own and needs no estimate.
+XLSP INP 0 cparasitic c=25f
 XLSN INN 0 cparasitic c=25f
-XLWP INP 0 cparasitic c=15f   $ top-plate wiring
-XLWN INN 0 cparasitic c=15f
 
 * ==============================================================================
 * Top-plate levels
@@ -76,7 +75,11 @@ VCLK CLKS 0 PWL(0 0
 + {rise2}              0     {rise2 + tedge}              {vdd}
 + {rise2 + tclk/2}     {vdd} {rise2 + tclk/2 + tedge}     0)
 RCLK CLKS CLK 50
-XBCK CKC CLK DVDD 0 sg13g2_buf_2
+
+* CKC as the macro makes it, through the CLK input buffer and the kit clock
+* gate, held enabled
+XBCK CLK_BUF CLK DVDD 0 sg13g2_buf_4
+XGCK CKC CLK_BUF DVDD DVDD 0 sg13g2_lgcp_1
 
 * ==============================================================================
 * Comparator and its load
