@@ -121,10 +121,24 @@ def memory(thresholds):
     return max(abs(after_large - after_small) for after_large in large for after_small in small)
 
 
-def report(tables, vdd):
-    found = {name: {"first": [], "residues": [], "decided": []} for name in SEARCHES}
+def signed_shift(thresholds, size):
+    """Threshold shift after a decision of 1 on a residue of that size, and the mean threshold.
+
+    The shift is half the difference between the thresholds after a positive
+    and after a negative residue, so it is negative where the threshold
+    favours the previous decision.
+    """
+    after_one, after_zero = thresholds[f"{size}_positive"], thresholds[f"{size}_negative"]
+    return (after_one - after_zero) / 2, (after_one + after_zero) / 2
+
+
+def thresholds(tables, vdd, names=SEARCHES):
+    """Threshold of each named search, and the mean first residue of its runs, in LSB."""
+    found = {name: {"first": [], "residues": [], "decided": []} for name in names}
     for number, table in enumerate(tables, start=1):
         name = SEARCHES[search_index(table)]
+        if name not in found:
+            raise MeasureError(f"run {number} belongs to search {name}, which was not asked for")
         residues, decided = decisions(table, vdd)
         large = abs(residues[0]) > LARGE_LSB
         if large != name.startswith("large") or (residues[0] > 0) != name.endswith("positive"):
@@ -135,15 +149,26 @@ def report(tables, vdd):
         found[name]["residues"].append(residues[1])
         found[name]["decided"].append(decided[1])
 
-    figures, thresholds = {}, {}
-    for name in SEARCHES:
+    values, firsts = {}, {}
+    for name in names:
         if not found[name]["residues"]:
             raise MeasureError(f"no run of search {name}")
-        value, width = threshold(found[name]["residues"], found[name]["decided"])
-        thresholds[name] = value
-        figures[f"threshold_{name}_lsb"] = value
-        figures[f"first_residue_{name}_lsb"] = float(np.mean(found[name]["first"]))
-    figures["memory_lsb"] = memory(thresholds)
+        values[name], _ = threshold(found[name]["residues"], found[name]["decided"])
+        firsts[name] = float(np.mean(found[name]["first"]))
+    return values, firsts
+
+
+def report(tables, vdd):
+    values, firsts = thresholds(tables, vdd)
+    figures = {}
+    for name in SEARCHES:
+        figures[f"threshold_{name}_lsb"] = values[name]
+        figures[f"first_residue_{name}_lsb"] = firsts[name]
+    for size in ("large", "small"):
+        shift, mean = signed_shift(values, size)
+        figures[f"shift_{size}_lsb"] = shift
+        figures[f"mean_threshold_{size}_lsb"] = mean
+    figures["memory_lsb"] = memory(values)
     return figures
 
 

@@ -75,7 +75,7 @@ def main():
             print("levels: mismatch sample, so the model is not run; its agreement is judged at the corners",
                   file=sys.stderr)
         else:
-            params, model_figures = parameters.measure(corner, blocks=("frontend_fast",))
+            params, model_figures = parameters.measure(corner, blocks=("frontend_fast", "memory"))
             codes, _ = convert(inputs, params.silent())
             unquantised = level(inputs, params)
             misses, distances = levels.model_misses(unquantised, transistor)
@@ -88,7 +88,7 @@ def main():
             figures["model_error_lsb"] = int(np.max(np.abs(codes - transistor)))
             figures["model_misses"] = misses
             figures["model_miss_distance_lsb"] = float(np.max(distances))
-            for name in ("gain", "offset_lsb"):
+            for name in ("gain", "offset_lsb", "comparator_memory_lsb", "comparator_threshold_lsb"):
                 figures[f"model_{name}"] = model_figures[name]
     except (SimulationError, MeasureError, OSError, ValueError) as error:
         print(f"levels: {error}", file=sys.stderr)

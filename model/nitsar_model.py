@@ -56,9 +56,11 @@ class Parameters:
     total_n: float = float(UNITS)
     settling_lsb: tuple = (0.0,) * (BITS - 1)
 
-    # comparator
+    # comparator: offset and noise at its input, volts, and the shift of its
+    # threshold after a decision of 1 on the group 7 step (see convert)
     comparator_offset: float = 0.0
     comparator_noise: float = 0.0
+    comparator_memory: float = 0.0
 
     @classmethod
     def ideal(cls, vref=0.8):
@@ -122,6 +124,17 @@ def convert(vin_diff, params, rng=None):
 
     rng (numpy Generator) draws kT/C and comparator noise; None converts
     without noise.
+
+    The comparator's threshold follows the DAC state. When its tail turns on,
+    the input pair kicks both top plates down, and bottom plates that sit on
+    the drivers' NMOS pull-downs absorb that kick differently from those on
+    the PMOS pull-ups, so part of it reaches the latch as a differential error.
+    Every decision leaves its group's units on unequal paths, so the threshold
+    of each decision is comparator_memory times the signed sum of the earlier
+    steps (+1 for a decision of 1, -1 for a 0, each weighted by its step in
+    LSB), counted in group 7 steps of 128 LSB. A single step of group 7 gives
+    the shift that the comparator_memory bench measures after a large residue,
+    and a step of group 2 a thirty-second of it.
     """
     vin_diff = np.atleast_1d(np.asarray(vin_diff, float))
     count = len(vin_diff)
@@ -136,8 +149,10 @@ def convert(vin_diff, params, rng=None):
     step_one, step_zero = steps(params)
     decisions = np.zeros((count, BITS), int)
     shortfall = np.zeros(count)
+    state = np.zeros(count)
     for bit in range(BITS):
-        seen = residue - shortfall + params.comparator_offset
+        threshold = params.comparator_memory * state / 2 ** (BITS - 2)
+        seen = residue - shortfall + params.comparator_offset - threshold
         if noisy and params.comparator_noise > 0:
             seen = seen + params.comparator_noise * rng.standard_normal(count)
         decisions[:, bit] = seen > 0
@@ -146,6 +161,7 @@ def convert(vin_diff, params, rng=None):
         step = np.where(decisions[:, bit] == 1, step_one[bit], step_zero[bit])
         residue = residue + step
         shortfall = np.sign(step) * params.settling_lsb[bit] * params.lsb
+        state = state + np.where(decisions[:, bit] == 1, 1, -1) * 2 ** (BITS - 2 - bit)
 
     codes = decisions @ (2 ** np.arange(BITS - 1, -1, -1))
     return codes, decisions

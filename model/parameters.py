@@ -8,6 +8,7 @@ from dataclasses import replace
 
 import numpy as np
 
+from measure import memory
 from measure.spectrum import read_samples
 from measure.waveform import MeasureError, crossings, value_at
 from model.nitsar_model import BITS, BOLTZMANN, Parameters, shaped
@@ -21,6 +22,10 @@ SWITCH_AMPLITUDE = 0.8
 HARMONICS = (2, 3, 4, 5)
 MISMATCH_UNITS = 256
 MISMATCH_SEED = 11
+MEMORY_DECK = "tb/comparator_memory.spice"
+MEMORY_SEARCHES = ("large_positive", "large_negative")
+MEMORY_STEPS = 7
+MEMORY_SPAN_LSB = 2
 
 # The residue is read where the comparator's internal clock reaches a tenth
 # of AVDD, before its kickback. Integration ends when the X nodes have fallen
@@ -249,6 +254,43 @@ def noise_density(corner):
 
 
 # ==============================================================================
+# Comparator threshold and memory
+# ==============================================================================
+
+def memory_deck(corner):
+    """The comparator_memory deck, cut to the two large-residue searches.
+
+    Seven bisection steps over 2 LSB resolve each threshold to 0.016 LSB in
+    14 runs, against 36 runs for the bench. The deck's own circuit includes
+    are dropped, because the corner's cell netlist holds the blocks.
+    """
+    text = (ROOT / MEMORY_DECK).read_text()
+    lines = text.splitlines(keepends=True)
+    kept = [line for line in lines if not line.startswith(".include ../circuit/")]
+    if len(lines) - len(kept) != 4:
+        raise SimulationError(f"{MEMORY_DECK}: {len(lines) - len(kept)} circuit includes, 4 expected")
+    text = "".join(kept)
+    for old, new in (("let searches = 4\n", f"let searches = {len(MEMORY_SEARCHES)}\n"),
+                     ("let steps = 9\n", f"let steps = {MEMORY_STEPS}\n"),
+                     ("let span = 4\n", f"let span = {MEMORY_SPAN_LSB}\n")):
+        if text.count(old) != 1:
+            raise SimulationError(f"{MEMORY_DECK}: no line {old.strip()}")
+        text = text.replace(old, new)
+    template = corner.directory / "memory_short.spice"
+    template.write_text(text)
+    return corner.deck(template, "memory.spice")
+
+
+def comparator_memory(corner):
+    """Threshold shift after a decision of 1 on the group 7 step, and the mean threshold, volts."""
+    corner.run(memory_deck(corner), ["memory.txt"])
+    tables = memory.read_runs(corner.directory / "memory.txt")
+    values, _ = memory.thresholds(tables, corner.vdd, MEMORY_SEARCHES)
+    shift, mean = memory.signed_shift(values, "large")
+    return shift * memory.LSB, mean * memory.LSB
+
+
+# ==============================================================================
 # Front end: gain, offset, settling and integration time
 # ==============================================================================
 
@@ -363,7 +405,7 @@ def frontend(corner, params, slow=True):
 # All parameters
 # ==============================================================================
 
-def measure(corner, blocks=("switch", "mismatch", "noise", "frontend")):
+def measure(corner, blocks=("switch", "mismatch", "noise", "frontend", "memory")):
     """Parameters of the corner and the figures that report them.
 
     blocks names the runs to make; a parameter whose run is left out keeps
@@ -399,6 +441,12 @@ def measure(corner, blocks=("switch", "mismatch", "noise", "frontend")):
             for index, value in enumerate(front["settling_lsb"]):
                 figures[f"settling_d{BITS - 1 - index}_lsb"] = value
             figures["settling_max_lsb"] = max(abs(value) for value in front["settling_lsb"])
+
+    if "memory" in blocks:
+        shift, mean = comparator_memory(corner)
+        params = replace(params, comparator_memory=float(shift), comparator_offset=float(-mean))
+        figures["comparator_memory_lsb"] = shift / params.lsb
+        figures["comparator_threshold_lsb"] = mean / params.lsb
 
     if "noise" in blocks:
         top_cap, density = noise_density(corner)

@@ -41,9 +41,9 @@ def run(search, first, second, threshold, hold_first=False):
     }
 
 
-def bisection(search, threshold, offset=0.0, steps=9):
+def bisection(search, threshold, offset=0.0, steps=9, span=4.0):
     """Runs as the bench's search makes them, second residue = rlsb + offset."""
-    low, high, runs = -2.0, 2.0, []
+    low, high, runs = -span / 2, span / 2, []
     for _ in range(steps):
         middle = (low + high) / 2
         runs.append(run(search, FIRST[search], middle + offset, threshold))
@@ -81,6 +81,29 @@ def test_thresholds_and_memory_of_known_searches():
     assert figures["first_residue_large_positive_lsb"] == pytest.approx(124.0, abs=1e-6)
     assert figures["first_residue_small_negative_lsb"] == pytest.approx(-3.6, abs=1e-6)
     assert figures["memory_lsb"] == pytest.approx(0.35, abs=0.01)
+
+
+def test_signed_shift_and_mean_of_known_searches():
+    figures = memory.report(all_runs(), VDD)
+    assert figures["shift_large_lsb"] == pytest.approx(-0.26, abs=0.01)
+    assert figures["mean_threshold_large_lsb"] == pytest.approx(-0.04, abs=0.01)
+    assert figures["shift_small_lsb"] == pytest.approx(-0.04, abs=0.01)
+    assert figures["mean_threshold_small_lsb"] == pytest.approx(0.01, abs=0.01)
+
+
+def test_shift_against_the_previous_decision_is_positive():
+    thresholds = {"large_positive": 0.27, "large_negative": -0.05}
+    assert memory.signed_shift(thresholds, "large") == pytest.approx((0.16, 0.11))
+
+
+def test_short_search_of_the_large_residues_only():
+    large = ("large_positive", "large_negative")
+    tables = [table for name in large for table in bisection(name, THRESHOLDS[name], 0.37, steps=7, span=2.0)]
+    values, firsts = memory.thresholds(tables, VDD, large)
+    assert set(values) == set(large)
+    assert values["large_positive"] == pytest.approx(-0.30, abs=0.008)
+    assert values["large_negative"] == pytest.approx(0.22, abs=0.008)
+    assert firsts["large_negative"] == pytest.approx(-124.0, abs=1e-6)
 
 
 def test_memory_is_zero_for_a_static_offset():
@@ -133,6 +156,17 @@ def test_missing_search_fails():
     tables = [table for table in all_runs() if table["search"][0] != 2]
     with pytest.raises(MeasureError, match="small_positive"):
         memory.report(tables, VDD)
+
+
+def test_run_of_a_search_not_asked_for_fails():
+    with pytest.raises(MeasureError, match="not asked for"):
+        memory.thresholds(all_runs(), VDD, ("large_positive", "large_negative"))
+
+
+def test_short_search_missing_one_sign_fails():
+    tables = bisection("large_positive", -0.3, 0.37, steps=7, span=2.0)
+    with pytest.raises(MeasureError, match="large_negative"):
+        memory.thresholds(tables, VDD, ("large_positive", "large_negative"))
 
 
 def test_garbled_file_fails():

@@ -66,6 +66,29 @@ def test_incomplete_step_leaves_residue_on_its_old_side():
     assert late[0] == 384
 
 
+def test_memory_after_a_group_7_step_moves_d7():
+    # +-128.3 LSB: the group 7 step leaves +-0.3 LSB for D7
+    raised = replace(Parameters.ideal(), comparator_memory=0.5 * LSB)
+    lowered = replace(Parameters.ideal(), comparator_memory=-0.5 * LSB)
+    vin = np.array([128.3, -128.3]) * LSB
+    _, plain = convert(vin, Parameters.ideal())
+    _, against = convert(vin, raised)
+    _, along = convert(vin, lowered)
+    assert plain[:, :2].tolist() == [[1, 1], [0, 0]]
+    assert against[:, :2].tolist() == [[1, 0], [0, 1]]
+    assert along[:, :2].tolist() == [[1, 1], [0, 0]]
+
+
+def test_memory_follows_the_sum_of_earlier_steps():
+    # 64.2 LSB: D8 1 and D7 0 leave 64 LSB of DAC state and +0.2 LSB for D6,
+    # so the threshold there is half the shift
+    vin = np.array([64.2 * LSB])
+    _, small = convert(vin, replace(Parameters.ideal(), comparator_memory=0.3 * LSB))
+    _, large = convert(vin, replace(Parameters.ideal(), comparator_memory=0.5 * LSB))
+    assert small[0, :3].tolist() == [1, 0, 1]
+    assert large[0, :3].tolist() == [1, 0, 0]
+
+
 def test_level_is_the_code_and_its_place_between_transitions():
     vin = np.array([-0.7, -0.0012, 0.1234, 0.7]) + LSB / 7
     ideal = level(vin, Parameters.ideal())
@@ -193,3 +216,28 @@ def test_whole_circuit_lines_drop_circuit_includes_and_supply_values(tmp_path):
     assert not any(line.strip() == levels_bench.SUPPLY_PARAMETERS for line in lines)
     assert sum('"./nitsar_cosim.vvp"' in line for line in lines) == 1
     assert any(line.startswith("XDUT ") for line in lines)
+
+
+# comparator memory run
+
+class DeckCorner:
+    def __init__(self, directory):
+        self.directory = directory
+
+    def deck(self, template, name):
+        return template
+
+
+def test_memory_deck_runs_the_large_searches_without_circuit_includes(tmp_path):
+    text = parameters.memory_deck(DeckCorner(tmp_path)).read_text()
+    assert ".include ../circuit/" not in text
+    assert "let searches = 2\n" in text and "let steps = 7\n" in text and "let span = 2\n" in text
+    assert parameters.MEMORY_SEARCHES == ("large_positive", "large_negative")
+
+
+def test_memory_deck_without_its_search_lines_fails(tmp_path, monkeypatch):
+    source = (parameters.ROOT / parameters.MEMORY_DECK).read_text().replace("let span = 4\n", "")
+    (tmp_path / "deck.spice").write_text(source)
+    monkeypatch.setattr(parameters, "MEMORY_DECK", str(tmp_path / "deck.spice"))
+    with pytest.raises(SimulationError, match="span"):
+        parameters.memory_deck(DeckCorner(tmp_path))
