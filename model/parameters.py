@@ -24,8 +24,7 @@ MISMATCH_UNITS = 256
 MISMATCH_SEED = 11
 MEMORY_DECK = "tb/comparator_memory.spice"
 MEMORY_SEARCHES = ("large_positive", "large_negative")
-MEMORY_STEPS = 7
-MEMORY_SPAN_LSB = 2
+MEMORY_STEPS = 8
 
 # The residue is read where the comparator's internal clock reaches a tenth
 # of AVDD, before its kickback. Integration ends when the X nodes have fallen
@@ -260,9 +259,11 @@ def noise_density(corner):
 def memory_deck(corner):
     """The comparator_memory deck, cut to the two large-residue searches.
 
-    Seven bisection steps over 2 LSB resolve each threshold to 0.016 LSB in
-    14 runs, against 36 runs for the bench. The deck's own circuit includes
-    are dropped, because the corner's cell netlist holds the blocks.
+    Eight bisection steps over the bench's 4 LSB resolve each threshold to
+    0.016 LSB in 16 runs, against 36 runs for the bench. The span is kept,
+    because the second residue sits up to 0.9 LSB from the bench's rlsb. The
+    deck's own circuit includes are dropped, because the corner's cell
+    netlist holds the blocks.
     """
     text = (ROOT / MEMORY_DECK).read_text()
     lines = text.splitlines(keepends=True)
@@ -271,8 +272,7 @@ def memory_deck(corner):
         raise SimulationError(f"{MEMORY_DECK}: {len(lines) - len(kept)} circuit includes, 4 expected")
     text = "".join(kept)
     for old, new in (("let searches = 4\n", f"let searches = {len(MEMORY_SEARCHES)}\n"),
-                     ("let steps = 9\n", f"let steps = {MEMORY_STEPS}\n"),
-                     ("let span = 4\n", f"let span = {MEMORY_SPAN_LSB}\n")):
+                     ("let steps = 9\n", f"let steps = {MEMORY_STEPS}\n")):
         if text.count(old) != 1:
             raise SimulationError(f"{MEMORY_DECK}: no line {old.strip()}")
         text = text.replace(old, new)

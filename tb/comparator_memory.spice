@@ -131,10 +131,10 @@ XBCMP CMP_BUF CMP DVDD 0 sg13g2_buf_1
 * Threshold searches
 * ==============================================================================
 
-* Each search bisects rlsb over span LSB in a fixed number of runs. Every run
+* Each search bisects rlsb over 4 LSB in a fixed number of runs. Every run
 * appends its waveforms to memory.txt under its own vector names, and
 * measure.memory takes the residues where CKC rises from them. The model's
-* block runs lower searches, steps and span to run the large searches only.
+* block runs lower searches and steps to run the large searches only.
 .control
 option noinit
 save v(topp) v(topn) v(ckc) v(cmp)
@@ -153,7 +153,6 @@ let dir2s[2] = 1
 let dir2s[3] = -1
 let searches = 4
 let steps = 9
-let span = 4
 let lo = 0
 let hi = 0
 let mid = 0
@@ -166,8 +165,8 @@ while c < searches
   let d2 = dir2s[c]
   alterparam dir7 = $&d7
   alterparam dir2 = $&d2
-  let lo = -span/2
-  let hi = span/2
+  let lo = -2
+  let hi = 2
   let k = 0
   while k < steps
     let mid = (lo + hi)/2

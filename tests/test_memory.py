@@ -41,9 +41,9 @@ def run(search, first, second, threshold, hold_first=False):
     }
 
 
-def bisection(search, threshold, offset=0.0, steps=9, span=4.0):
+def bisection(search, threshold, offset=0.0, steps=9):
     """Runs as the bench's search makes them, second residue = rlsb + offset."""
-    low, high, runs = -span / 2, span / 2, []
+    low, high, runs = -2.0, 2.0, []
     for _ in range(steps):
         middle = (low + high) / 2
         runs.append(run(search, FIRST[search], middle + offset, threshold))
@@ -98,7 +98,7 @@ def test_shift_against_the_previous_decision_is_positive():
 
 def test_short_search_of_the_large_residues_only():
     large = ("large_positive", "large_negative")
-    tables = [table for name in large for table in bisection(name, THRESHOLDS[name], 0.37, steps=7, span=2.0)]
+    tables = [table for name in large for table in bisection(name, THRESHOLDS[name], 0.9, steps=8)]
     values, firsts = memory.thresholds(tables, VDD, large)
     assert set(values) == set(large)
     assert values["large_positive"] == pytest.approx(-0.30, abs=0.008)
@@ -164,7 +164,7 @@ def test_run_of_a_search_not_asked_for_fails():
 
 
 def test_short_search_missing_one_sign_fails():
-    tables = bisection("large_positive", -0.3, 0.37, steps=7, span=2.0)
+    tables = bisection("large_positive", -0.3, 0.9, steps=8)
     with pytest.raises(MeasureError, match="large_negative"):
         memory.thresholds(tables, VDD, ("large_positive", "large_negative"))
 

@@ -231,13 +231,14 @@ class DeckCorner:
 def test_memory_deck_runs_the_large_searches_without_circuit_includes(tmp_path):
     text = parameters.memory_deck(DeckCorner(tmp_path)).read_text()
     assert ".include ../circuit/" not in text
-    assert "let searches = 2\n" in text and "let steps = 7\n" in text and "let span = 2\n" in text
+    assert "let searches = 2\n" in text and "let steps = 8\n" in text
+    assert "let lo = -2\n" in text and "let hi = 2\n" in text
     assert parameters.MEMORY_SEARCHES == ("large_positive", "large_negative")
 
 
 def test_memory_deck_without_its_search_lines_fails(tmp_path, monkeypatch):
-    source = (parameters.ROOT / parameters.MEMORY_DECK).read_text().replace("let span = 4\n", "")
+    source = (parameters.ROOT / parameters.MEMORY_DECK).read_text().replace("let steps = 9\n", "")
     (tmp_path / "deck.spice").write_text(source)
     monkeypatch.setattr(parameters, "MEMORY_DECK", str(tmp_path / "deck.spice"))
-    with pytest.raises(SimulationError, match="span"):
+    with pytest.raises(SimulationError, match="steps"):
         parameters.memory_deck(DeckCorner(tmp_path))
