@@ -365,9 +365,9 @@ Eight changes were run through the bench, at three corners unless a figure
 is missing, and are given in the following table. The pull-up and pull-down factors scale every driver of
 nitsar_drivers. Equal paths can't be kept over the corners by a width ratio,
 because the pull-ups are driven from VREF and the pull-downs from DVDD, and
-wide drivers would quadruple the load on the logic's outputs. The change to
-the comparator's clocking needs no other block and is kept, at a cost in
-power given below.
+wide drivers would quadruple the load on the logic's outputs. Only the
+changes to the comparator's clocking (1, 7 and 8) needed no other block, and
+none of them was kept, because of the power given below.
 
 ==  ===================================================  =====  =========  ========
 #   Change                                               tt     slow_cold  fast_hot
@@ -388,8 +388,8 @@ power given below.
 In change 7 the tail turns on 0.075 ns after CKC at tt, and CLKI releases X
 and O 0.67 ns after CKC. The kick and its
 differential part die out while X and O are still held, and the residue that
-the latch resolves is the settled one. The changes to nitsar_comparator,
-which the layout must follow, are the following.
+the latch resolves is the settled one. Change 7 made the following changes
+to nitsar_comparator.
 
 ==============  ========================  ==============================  ==========================================
 Device          Before                    After                           Reason
@@ -402,24 +402,43 @@ XB4N, XB4P      drives tail and resets    drives the four resets only     unchan
 XW15, XW16      none                      0.5 fF on CLKT1, 1 fF on CLKT   estimated wire loads of the new nets
 ==============  ========================  ==============================  ==========================================
 
-The comparator's delay on the schematic is now 1.03, 1.49 and 0.91 ns at tt,
-slow_cold and fast_hot (``signoff sim signoff/nitsar.toml comparator``),
-against 1.05, 1.58 and 0.90 ns before, because X is already low when the
-reset is released. At fast_hot with 1.08 V memory_lsb is 0.026 LSB, against
-0.284 before.
+With change 7 the comparator's delay on the schematic was 1.03, 1.49 and
+0.91 ns at tt, slow_cold and fast_hot (``signoff sim signoff/nitsar.toml
+comparator``), against 1.05, 1.58 and 0.90 ns without it, because X is
+already low when the reset is released. At fast_hot with 1.08 V memory_lsb
+was 0.026 LSB, against 0.284 without it.
 
-**Power and CPU time of the tail's lead.** During the lead the tail draws
-its full current through the four reset devices. The power bench at tt
-(``signoff sim signoff/nitsar.toml power --corner tt``, switch extracted)
-gives 47.6 uW of analog power, against 34.7 uW before, so with the routed
-logic's 159.8 uW the total is 207.4 uW, over the specification's 200 uW.
-This change can't be released until the logic comes down to its target of
-section 11.3 of the plan or the lead draws less. A tail split into 0.5 um on
-CLKT and 1.0 um on CLKI drew 41.1 uW but gave 0.111 LSB at tt
-(``comparator_memory``, change 8), so the lead needs the full tail current. The whole-circuit runs also
-take longer, 828, 865 and 981 CPU-seconds for levels at tt, slow_cold and
-fast_hot against 504 and 534 before at tt and slow_cold, and 2.7 CPU-minutes
-for power against 1.7, which is over the levels ceiling of 11 minutes.
+**Tail lead not kept.** During the lead the tail draws its full current
+through the four reset devices. The power bench at tt (``signoff sim
+signoff/nitsar.toml power --corner tt``, switch extracted, the rest
+schematic) gave 47.6 uW of analog power with change 7, against 34.7 uW
+without it. With the routed logic's 159.8 uW the total is 207.4 uW, over the
+specification's 200 uW at tt. A tail split into 0.5 um on CLKT and 1.0 um on
+CLKI (change 8) drew 41.1 uW but gave 0.111 LSB at tt, so the lead needs the
+full tail current, and it costs 6.4 to 12.9 uW that the power row can't
+hold. The whole-circuit runs also took longer with change 7, 828, 865 and
+981 CPU-seconds for levels at tt, slow_cold and fast_hot against 504 and 534
+without it at tt and slow_cold. The change was therefore taken out again,
+and the comparator's tail is clocked by CLKI, as on the drawn comparator.
+
+**Memory of the drawn comparator.** With the extracted comparator and DAC
+(drivers, decoupling and kit cells schematic), the bench gives the
+thresholds in the following table (``signoff sim signoff/nitsar.toml
+comparator_memory --corner tt,slow_cold,fast_hot --samples 0 -j 2``). The
+shift is half the difference between the thresholds after a positive and a
+negative first residue, and is negative where the threshold favours the
+previous decision.
+
+=========  ==========  ================  ================  ===========  ===========
+Corner     memory_lsb  After +/-123 LSB  After +/-3.7 LSB  Large shift  Small shift
+=========  ==========  ================  ================  ===========  ===========
+tt         0.178       -0.252 / +0.050   -0.098 / -0.075   -0.151       -0.012
+slow_cold  0.178       -0.178 / +0.062   -0.001 / -0.094   -0.120       +0.047
+fast_hot   0.035       -0.164 / -0.181   -0.162 / -0.146   +0.008       -0.008
+=========  ==========  ================  ================  ===========  ===========
+
+memory_lsb is unmet at tt and slow_cold at 0.178 LSB, and the model carries
+the shift instead (section 6).
 
 6. Behavioural model
 ====================
@@ -536,6 +555,73 @@ off with a Cp/Ct of 4.3 to 5.2%. Read where the tail clock rises, the model
 bench (``signoff sim signoff/nitsar.toml model --corner X --samples 0``)
 fits within 0.011 LSB and gives a Cp/Ct of 3.15, 2.94 and 3.39% and an SNDR
 of 55.3, 55.3 and 55.2 dBFS at tt, slow_cold and fast_hot.
+
+**Threshold shift after a decision.** With the tail lead taken out
+(section 5), the tail turns on with CLKI again, and the model's residues and
+the integration time of the noise estimate are read where CLKI rises. The
+comparator's threshold still follows the DAC state by up to 0.15 LSB on the
+extracted comparator, and the model now carries it. Every decision leaves its
+group's units on a pull-down on one side and on a pull-up on the other, so
+model.nitsar_model.convert places the threshold of each decision at a fixed
+part plus comparator_memory times the signed sum of the earlier steps,
+counted in group 7 steps of 128 LSB. A decision on the group 7 step alone
+then gives the shift that comparator_memory measures after a large residue,
+and the group 2 step a thirty-second of it. Inside the model bench and the
+levels bench, model.parameters runs the comparator_memory deck at the same
+corner with the two large-residue searches only and eight bisection steps
+over the bench's 4 LSB, which resolves each threshold to 0.016 LSB in 16
+runs. The shift is half the difference between the two thresholds, and the
+fixed part their mean. At tt this gave -0.151 and -0.097 LSB, against -0.151
+and -0.101 LSB from the whole bench. A span of 2 LSB missed the threshold at
+fast_hot, where the second residue sits 0.9 LSB above the deck's rlsb.
+
+The bench's thresholds after a small residue (section 5) lie within 0.03 LSB
+of the model's at tt and fast_hot and within 0.06 LSB at slow_cold. A shift
+signed with the previous decision alone and weighted by its step, in place
+of the sum of the earlier steps, left a level one code apart at tt and at
+slow_cold.
+
+The levels figures with the term are given in the following table (``signoff
+sim signoff/nitsar.toml levels --corner tt,slow_cold --samples 0 -j 2`` and
+``--corner fast_hot``, switch, DAC and comparator extracted, the rest
+schematic). The figures without the term were computed by model.parameters,
+model.nitsar_model and measure.levels from the frontend.txt, memory.txt and
+levels.txt that the same runs left, with comparator_memory and
+comparator_offset at zero. The tt and slow_cold runs were made with the
+2 LSB span. The eight-step run, made alone on the same header and cell
+netlist, gave the same shift and fixed part within 0.001 LSB and the same
+model figures.
+
+=========  ==========  ==========  =========  ===============  ===============  ==============  ==========
+Corner     Gain error  Model gain  Max error  model_error_lsb  model_misses     Miss distance   Levels CPU
+=========  ==========  ==========  =========  ===============  ===============  ==============  ==========
+tt         3.165%      1.03021     0.476 LSB  0 (1 without)    0 (1 without)    0 (0.371)       1052 s
+slow_cold  2.898%      1.02770     0.484 LSB  0 (1 without)    0 (0 without)    0 (0.103)       1076 s
+fast_hot   3.387%      1.03323     0.575 LSB  1 (1 without)    0 (0 without)    0.066 (0.134)   1031 s
+=========  ==========  ==========  =========  ===============  ===============  ==============  ==========
+
+The miss distance is levels.model_miss_distance_lsb, the largest distance
+of a model level from its transistor code, in LSB. Without the term, the
+level at +0.760 V missed at tt, with the model's level 0.371 LSB below the
+transistor code. At fast_hot the term left three levels one code apart
+(-0.760, +0.051 and -0.355 V), each with the model's level 0.050 to 0.066
+LSB above its transition, against five levels up to 0.134 LSB from theirs
+without it. The model's shift and fixed part were -0.151 and -0.097 LSB at
+tt, -0.124 and -0.058 LSB at slow_cold and +0.008 and -0.169 LSB at fast_hot.
+Either part alone left a level one code apart at tt. The whole-circuit runs
+took 962, 971 and 909 CPU-seconds at tt, slow_cold and fast_hot, and the
+model's block runs the rest of the levels CPU time.
+
+The model bench (``signoff sim signoff/nitsar.toml model --corner tt
+--samples 0``, switch, DAC and comparator extracted) gives an SNDR of 55.37
+dBFS and an SFDR of 72.6 dBc at tt, against 55.42 dBFS and 75.3 dBc with the
+term at zero (computed from the same run's files), a Cp/Ct of 3.42% and a
+front-end fit within 0.019 LSB. Its block runs took 213 CPU-seconds.
+At slow_cold (``--corner slow_cold,fast_hot``, made with the 2 LSB span)
+and fast_hot (``--corner fast_hot``) it gives 55.38 and 55.14 dBFS, against
+55.31 and 55.25 dBFS with the term at zero, and a Cp/Ct of 3.14 and 3.75%.
+cp_ct is therefore missed at fast_hot on the extracted DAC and comparator
+(3.5% at most). The memory term does not enter that figure.
 
 7. Logic clocking and flow
 ==========================
