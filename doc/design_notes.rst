@@ -322,6 +322,124 @@ fast_hot (``signoff sim signoff/nitsar.toml comparator --corner
 tt,slow_cold,fast_hot --samples 0 -j 2``). With l=1u the buffer took 0.92 ns
 at slow_cold on an early draft of that layout, and the comparator 2.21 ns.
 
+**Threshold followed the previous decisions.** In whole-circuit runs the
+comparator decided against residues of up to 0.68 LSB, from D6 to D0. The
+comparator_memory bench (tb/comparator_memory.spice) drives it from both
+DACs and their drivers, sets the first residue to about +123, -123, +3.7 or
+-3.7 LSB, moves group 7 or group 2 as a decision would, and bisects the
+second residue in nine runs over 4 LSB. The residue is read where CKC rises,
+ahead of any activity in the comparator. On the schematic at tt the
+threshold was -0.29 LSB after a decision of 1 on +123 LSB and -0.03 LSB
+after one on +3.7 LSB, 0.32 LSB of memory.
+
+The waveforms showed no state left inside the comparator. X, O and the set
+nodes are back at their rails within 1 ns of the reset, and a run without
+the X reset devices or with TAIL held lower in reset by a leaker changed the
+error by less than 0.05 LSB. The cause lies outside the latch. When the tail
+turns on, the input pair's channels form and the X nodes fall, which pulls
+both top plates down by 10 to 11 mV within 0.3 ns. A decision moves one half
+of a group to VSS through an NMOS pull-down on one side and one half to VREF
+through a PMOS pull-up on the other, and the bottom plates on the weaker path
+follow the kick further. Part of the common-mode kick therefore reaches the
+comparator as a differential error while it integrates, +0.25 to +0.33 LSB
+after a group 7 step at tt, and its sign follows the DAC state. With the
+pull-ups four times wider the error reversed its sign (-0.5 LSB), which
+confirmed the path. At tt and slow_cold the pull-ups are the weaker path and
+the threshold favours the previous decisions. At fast_hot with 1.08 V the
+pull-downs are weaker and it opposes them (+0.27 LSB after group 7).
+
+The bench's baseline, before any change, is given in the following table
+(``signoff sim signoff/nitsar.toml comparator_memory --corner X --samples
+0``, schematic).
+
+=========================  ==========  =====================================
+Corner                     memory_lsb  Threshold after +123 / +3.7 LSB (LSB)
+=========================  ==========  =====================================
+tt                         0.321       -0.291 / -0.031
+slow_cold                  0.286       -0.267 / -0.019 (residue read at CLKI)
+fast_hot                   0.078       +0.050 / -0.027 (residue read at CLKI)
+fast_hot, 1.08 V           0.284       +0.266 / -0.018
+=========================  ==========  =====================================
+
+Eight changes were run through the bench, at three corners unless a figure
+is missing, and are given in the following table. The pull-up and pull-down factors scale every driver of
+nitsar_drivers. Equal paths can't be kept over the corners by a width ratio,
+because the pull-ups are driven from VREF and the pull-downs from DVDD, and
+wide drivers would quadruple the load on the logic's outputs. Only the
+changes to the comparator's clocking (1, 7 and 8) needed no other block, and
+none of them was kept, because of the power given below.
+
+==  ===================================================  =====  =========  ========
+#   Change                                               tt     slow_cold  fast_hot
+==  ===================================================  =====  =========  ========
+1   tail clocked from CKC by two inverters, ahead of     0.096  0.091      0.013
+    the reset release by CLKI
+2   driver pull-ups 1.4 times wider                      0.035  0.044      0.394
+3   pull-ups 2.8, pull-downs 2 times wider               0.028  0.044      0.183
+4   pull-ups 3.45, pull-downs 3 times wider              0.099  0.083      0.042
+5   pull-ups 4.6, pull-downs 4 times wider               0.082  0.066      0.028
+6   pull-ups 5.2, pull-downs 4 times wider               0.050  0.041      0.060
+7   change 1, and the delay stage XB2N/XB2P at L = 1.5   0.034  0.029      0.004
+    um, which lengthens the lead of the tail
+8   change 7 with the tail split, 0.5 um on CLKT and     0.111
+    1.0 um on CLKI
+==  ===================================================  =====  =========  ========
+
+In change 7 the tail turns on 0.075 ns after CKC at tt, and CLKI releases X
+and O 0.67 ns after CKC. The kick and its
+differential part die out while X and O are still held, and the residue that
+the latch resolves is the settled one. Change 7 made the following changes
+to nitsar_comparator.
+
+==============  ========================  ==============================  ==========================================
+Device          Before                    After                           Reason
+==============  ========================  ==============================  ==========================================
+XT1N, XT1P      none                      0.3u/0.6u, CKC to CLKT1         tail clock, first inverter
+XT2N, XT2P      none                      0.5u/1u, CLKT1 to CLKT          tail clock, drives the tail alone
+XM0             gate on CLKI              gate on CLKT                    tail turns on ahead of the reset release
+XB2N, XB2P      0.15u/1.0u, 0.6u/1.0u     0.15u/1.5u, 0.6u/1.5u           longer lead of the tail over CLKI
+XB4N, XB4P      drives tail and resets    drives the four resets only     unchanged sizes
+XW15, XW16      none                      0.5 fF on CLKT1, 1 fF on CLKT   estimated wire loads of the new nets
+==============  ========================  ==============================  ==========================================
+
+With change 7 the comparator's delay on the schematic was 1.03, 1.49 and
+0.91 ns at tt, slow_cold and fast_hot (``signoff sim signoff/nitsar.toml
+comparator``), against 1.05, 1.58 and 0.90 ns without it, because X is
+already low when the reset is released. At fast_hot with 1.08 V memory_lsb
+was 0.026 LSB, against 0.284 without it.
+
+**Tail lead not kept.** During the lead the tail draws its full current
+through the four reset devices. The power bench at tt (``signoff sim
+signoff/nitsar.toml power --corner tt``, switch extracted, the rest
+schematic) gave 47.6 uW of analog power with change 7, against 34.7 uW
+without it. With the routed logic's 159.8 uW the total is 207.4 uW, over the
+specification's 200 uW at tt. A tail split into 0.5 um on CLKT and 1.0 um on
+CLKI (change 8) drew 41.1 uW but gave 0.111 LSB at tt, so the lead needs the
+full tail current, and it costs 6.4 to 12.9 uW that the power row can't
+hold. The whole-circuit runs also took longer with change 7, 828, 865 and
+981 CPU-seconds for levels at tt, slow_cold and fast_hot against 504 and 534
+without it at tt and slow_cold. The change was therefore taken out again,
+and the comparator's tail is clocked by CLKI, as on the drawn comparator.
+
+**Memory of the drawn comparator.** With the extracted comparator and DAC
+(drivers, decoupling and kit cells schematic), the bench gives the
+thresholds in the following table (``signoff sim signoff/nitsar.toml
+comparator_memory --corner tt,slow_cold,fast_hot --samples 0 -j 2``). The
+shift is half the difference between the thresholds after a positive and a
+negative first residue, and is negative where the threshold favours the
+previous decision.
+
+=========  ==========  ================  ================  ===========  ===========
+Corner     memory_lsb  After +/-123 LSB  After +/-3.7 LSB  Large shift  Small shift
+=========  ==========  ================  ================  ===========  ===========
+tt         0.178       -0.252 / +0.050   -0.098 / -0.075   -0.151       -0.012
+slow_cold  0.178       -0.178 / +0.062   -0.001 / -0.094   -0.120       +0.047
+fast_hot   0.035       -0.164 / -0.181   -0.162 / -0.146   +0.008       -0.008
+=========  ==========  ================  ================  ===========  ===========
+
+memory_lsb is unmet at tt and slow_cold at 0.178 LSB, and the model carries
+the shift instead (section 6).
+
 6. Behavioural model
 ====================
 
@@ -365,6 +483,145 @@ comparator decided against residues of up to 0.43 LSB at D1 and D0 in 7 of
 16 conversions. The top-plate difference still moves by up to 0.75 LSB
 within 0.2 ns of the comparator's internal edge. The model has no term for
 this, and it is the first thing to add if the agreement grows.
+
+**Agreement counted by codes alone.** A level near a code transition flips
+on any residual of the model, so equal codes say little. The levels bench
+now also takes the model's unquantised level, its code plus its place
+between the model's two transitions around the input, found by bisection on
+the model without noise (model.nitsar_model.level). A level counts as a miss
+(levels.model_misses) only where the transistor code differs from the
+model's and the level lies more than 0.2 LSB from that code's interval.
+codes.csv in the run folder gives each level and its distance.
+
+**Two-level gain against the sixteen-level fit.** At fast_hot with 1.08 V
+(``signoff sim signoff/nitsar.toml levels --corner fast_hot --at vdd=1.08
+--samples 0``, switch extracted, the rest schematic) the model's gain from
+its front-end run was 1.0293 (2.93%), while the best fit of the transistor
+codes gave 2.75%, and four levels were one code apart. The front-end fit
+itself was sound. Its residues fit one input gain, offset and DAC gain within
+0.003 LSB, and a second sampling period ahead of the conversion gave the same
+gain (1.0292), so neither a nonlinear top plate nor the first sample after
+start-up was the cause. The front-end run reads residues, while the codes
+also carry the comparator's threshold, and that threshold followed the DAC
+state (section 5). At fast_hot with 1.08 V it opposed the previous decisions
+by 0.27 LSB after a group 7 step, and the further the input from mid-scale,
+the more units sit on unequal paths, so the codes were drawn toward
+mid-scale like a smaller gain. With the comparator's tail ahead of its reset
+release, the same run gives a best-fit gain error of 2.90% against the
+model's 2.93%. One level (+0.659 V) still differs by a code, with the
+model's level 0.010 LSB above the transition, and no level is a miss. The
+front-end run and the model needed no other change. Only the integration
+time of the noise estimate now starts at the tail clock (CLKT), since the
+tail no longer turns on with CLKI.
+
+The figures of the two runs are given in the following table.
+
+=====================================  ===========  ===========
+Figure, fast_hot at 1.08 V             Before       After
+=====================================  ===========  ===========
+levels.gain_error_pct                  2.748        2.898
+model gain from the front-end run      1.02926      1.02925
+levels.model_error_lsb                 1            1
+levels.model_misses                    2            0
+levels.max_error_lsb                   0.554        0.487
+=====================================  ===========  ===========
+
+The misses of the run before the change were counted afterwards from its
+codes.csv with measure.levels.model_misses, at -0.760 V (0.243 LSB) and
++0.456 V (0.260 LSB).
+
+With the change, the levels figures at each corner are given in the
+following table (switch extracted, the rest schematic). The whole-circuit
+runs are those of ``signoff sim signoff/nitsar.toml levels --corner X
+--samples 0``. The model's residues are now read where the tail clock
+rises, which was settled after those runs, so every model figure in the
+table was computed again by model.parameters and measure.levels from the
+frontend.txt and levels.txt that the runs left. The fast_hot run itself
+stopped with an error after its simulations, because its front-end deck
+was edited while it ran.
+
+=================  ==========  ==========  ==========  ===============  ============
+Corner             Gain error  Model gain  Max error   model_error_lsb  model_misses
+=================  ==========  ==========  ==========  ===============  ============
+tt                 2.680%      1.02714     0.494 LSB   0                0
+slow_cold          2.566%      1.02539     0.424 LSB   0                0
+fast_hot           2.957%      1.02933     0.473 LSB   0                0
+fast_hot, 1.08 V   2.898%      1.02925     0.487 LSB   1                0
+=================  ==========  ==========  ==========  ===============  ============
+
+Read where CLKI rises, as before, a large residue carried the channel charge
+of one input device, and the model bench's front-end fit was 0.5 to 0.7 LSB
+off with a Cp/Ct of 4.3 to 5.2%. Read where the tail clock rises, the model
+bench (``signoff sim signoff/nitsar.toml model --corner X --samples 0``)
+fits within 0.011 LSB and gives a Cp/Ct of 3.15, 2.94 and 3.39% and an SNDR
+of 55.3, 55.3 and 55.2 dBFS at tt, slow_cold and fast_hot.
+
+**Threshold shift after a decision.** With the tail lead taken out
+(section 5), the tail turns on with CLKI again, and the model's residues and
+the integration time of the noise estimate are read where CLKI rises. The
+comparator's threshold still follows the DAC state by up to 0.15 LSB on the
+extracted comparator, and the model now carries it. Every decision leaves its
+group's units on a pull-down on one side and on a pull-up on the other, so
+model.nitsar_model.convert places the threshold of each decision at a fixed
+part plus comparator_memory times the signed sum of the earlier steps,
+counted in group 7 steps of 128 LSB. A decision on the group 7 step alone
+then gives the shift that comparator_memory measures after a large residue,
+and the group 2 step a thirty-second of it. Inside the model bench and the
+levels bench, model.parameters runs the comparator_memory deck at the same
+corner with the two large-residue searches only and eight bisection steps
+over the bench's 4 LSB, which resolves each threshold to 0.016 LSB in 16
+runs. The shift is half the difference between the two thresholds, and the
+fixed part their mean. At tt this gave -0.151 and -0.097 LSB, against -0.151
+and -0.101 LSB from the whole bench. A span of 2 LSB missed the threshold at
+fast_hot, where the second residue sits 0.9 LSB above the deck's rlsb.
+
+The bench's thresholds after a small residue (section 5) lie within 0.03 LSB
+of the model's at tt and fast_hot and within 0.06 LSB at slow_cold. A shift
+signed with the previous decision alone and weighted by its step, in place
+of the sum of the earlier steps, left a level one code apart at tt and at
+slow_cold.
+
+The levels figures with the term are given in the following table (``signoff
+sim signoff/nitsar.toml levels --corner tt,slow_cold --samples 0 -j 2`` and
+``--corner fast_hot``, switch, DAC and comparator extracted, the rest
+schematic). The figures without the term were computed by model.parameters,
+model.nitsar_model and measure.levels from the frontend.txt, memory.txt and
+levels.txt that the same runs left, with comparator_memory and
+comparator_offset at zero. The tt and slow_cold runs were made with the
+2 LSB span. The eight-step run, made alone on the same header and cell
+netlist, gave the same shift and fixed part within 0.001 LSB and the same
+model figures.
+
+=========  ==========  ==========  =========  ===============  ===============  ==============  ==========
+Corner     Gain error  Model gain  Max error  model_error_lsb  model_misses     Miss distance   Levels CPU
+=========  ==========  ==========  =========  ===============  ===============  ==============  ==========
+tt         3.165%      1.03021     0.476 LSB  0 (1 without)    0 (1 without)    0 (0.371)       1052 s
+slow_cold  2.898%      1.02770     0.484 LSB  0 (1 without)    0 (0 without)    0 (0.103)       1076 s
+fast_hot   3.387%      1.03323     0.575 LSB  1 (1 without)    0 (0 without)    0.066 (0.134)   1031 s
+=========  ==========  ==========  =========  ===============  ===============  ==============  ==========
+
+The miss distance is levels.model_miss_distance_lsb, the largest distance
+of a model level from its transistor code, in LSB. Without the term, the
+level at +0.760 V missed at tt, with the model's level 0.371 LSB below the
+transistor code. At fast_hot the term left three levels one code apart
+(-0.760, +0.051 and -0.355 V), each with the model's level 0.050 to 0.066
+LSB above its transition, against five levels up to 0.134 LSB from theirs
+without it. The model's shift and fixed part were -0.151 and -0.097 LSB at
+tt, -0.124 and -0.058 LSB at slow_cold and +0.008 and -0.169 LSB at fast_hot.
+Either part alone left a level one code apart at tt. The whole-circuit runs
+took 962, 971 and 909 CPU-seconds at tt, slow_cold and fast_hot, and the
+model's block runs the rest of the levels CPU time.
+
+The model bench (``signoff sim signoff/nitsar.toml model --corner tt
+--samples 0``, switch, DAC and comparator extracted) gives an SNDR of 55.37
+dBFS and an SFDR of 72.6 dBc at tt, against 55.42 dBFS and 75.3 dBc with the
+term at zero (computed from the same run's files), a Cp/Ct of 3.42% and a
+front-end fit within 0.019 LSB. Its block runs took 213 CPU-seconds.
+At slow_cold (``--corner slow_cold,fast_hot``, made with the 2 LSB span)
+and fast_hot (``--corner fast_hot``) it gives 55.38 and 55.14 dBFS, against
+55.31 and 55.25 dBFS with the term at zero, and a Cp/Ct of 3.14 and 3.75%.
+cp_ct is therefore missed at fast_hot on the extracted DAC and comparator
+(3.5% at most). The memory term does not enter that figure.
 
 7. Logic clocking and flow
 ==========================

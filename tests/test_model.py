@@ -10,7 +10,7 @@ import pytest
 
 from measure.waveform import MeasureError
 from model import parameters
-from model.nitsar_model import Parameters, convert, held, steps
+from model.nitsar_model import Parameters, convert, held, level, steps
 from model.spice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
@@ -64,6 +64,47 @@ def test_incomplete_step_leaves_residue_on_its_old_side():
     late, _ = convert(vin, replace(Parameters.ideal(), settling_lsb=(0.5,) + (0.0,) * 7))
     assert settled[0] == 383
     assert late[0] == 384
+
+
+def test_memory_after_a_group_7_step_moves_d7():
+    # +-128.3 LSB: the group 7 step leaves +-0.3 LSB for D7
+    raised = replace(Parameters.ideal(), comparator_memory=0.5 * LSB)
+    lowered = replace(Parameters.ideal(), comparator_memory=-0.5 * LSB)
+    vin = np.array([128.3, -128.3]) * LSB
+    _, plain = convert(vin, Parameters.ideal())
+    _, against = convert(vin, raised)
+    _, along = convert(vin, lowered)
+    assert plain[:, :2].tolist() == [[1, 1], [0, 0]]
+    assert against[:, :2].tolist() == [[1, 0], [0, 1]]
+    assert along[:, :2].tolist() == [[1, 1], [0, 0]]
+
+
+def test_memory_follows_the_sum_of_earlier_steps():
+    # 64.2 LSB: D8 1 and D7 0 leave 64 LSB of DAC state and +0.2 LSB for D6,
+    # so the threshold there is half the shift
+    vin = np.array([64.2 * LSB])
+    _, small = convert(vin, replace(Parameters.ideal(), comparator_memory=0.3 * LSB))
+    _, large = convert(vin, replace(Parameters.ideal(), comparator_memory=0.5 * LSB))
+    assert small[0, :3].tolist() == [1, 0, 1]
+    assert large[0, :3].tolist() == [1, 0, 0]
+
+
+def test_level_is_the_code_and_its_place_between_transitions():
+    vin = np.array([-0.7, -0.0012, 0.1234, 0.7]) + LSB / 7
+    ideal = level(vin, Parameters.ideal())
+    assert np.allclose(ideal, vin / LSB + 256, atol=1e-6)
+    assert np.array_equal(np.floor(ideal), convert(vin, Parameters.ideal())[0])
+
+
+def test_level_follows_gain_and_offset():
+    vin = np.array([-0.5, 0.5])
+    params = replace(Parameters.ideal(), dac_gain=0.97, offset=0.3 * LSB)
+    assert np.allclose(level(vin, params), (vin + 0.3 * LSB) / (0.97 * LSB) + 256, atol=1e-6)
+
+
+def test_level_without_a_transition_fails():
+    with pytest.raises(ValueError):
+        level([0.85], Parameters.ideal())
 
 
 def test_noise_needs_a_generator_and_repeats_with_its_seed():
@@ -175,3 +216,29 @@ def test_whole_circuit_lines_drop_circuit_includes_and_supply_values(tmp_path):
     assert not any(line.strip() == levels_bench.SUPPLY_PARAMETERS for line in lines)
     assert sum('"./nitsar_cosim.vvp"' in line for line in lines) == 1
     assert any(line.startswith("XDUT ") for line in lines)
+
+
+# comparator memory run
+
+class DeckCorner:
+    def __init__(self, directory):
+        self.directory = directory
+
+    def deck(self, template, name):
+        return template
+
+
+def test_memory_deck_runs_the_large_searches_without_circuit_includes(tmp_path):
+    text = parameters.memory_deck(DeckCorner(tmp_path)).read_text()
+    assert ".include ../circuit/" not in text
+    assert "let searches = 2\n" in text and "let steps = 8\n" in text
+    assert "let lo = -2\n" in text and "let hi = 2\n" in text
+    assert parameters.MEMORY_SEARCHES == ("large_positive", "large_negative")
+
+
+def test_memory_deck_without_its_search_lines_fails(tmp_path, monkeypatch):
+    source = (parameters.ROOT / parameters.MEMORY_DECK).read_text().replace("let steps = 9\n", "")
+    (tmp_path / "deck.spice").write_text(source)
+    monkeypatch.setattr(parameters, "MEMORY_DECK", str(tmp_path / "deck.spice"))
+    with pytest.raises(SimulationError, match="steps"):
+        parameters.memory_deck(DeckCorner(tmp_path))
