@@ -496,3 +496,36 @@ cases are listed in the following table.
      - minor
      - Both were brought up to date.
      - Read once more at the end of the step.
+   * - M1
+     - In a 64-sample coherent sine through the whole circuit at tt, the
+       comparator decided against the settled residue in 24 of 576
+       decisions, at up to 0.68 LSB, which cost 0.6 dB of SNDR against the
+       model.
+     - serious
+     - The comparator_memory bench finds the threshold after a large and
+       after a small decision. The cause is the tail's common-mode kick on
+       the top plates, which the moved bottom plates absorb unequally
+       through NMOS and PMOS drivers. The only cure found, a tail turned on
+       ahead of the reset release, costs more power than the specification
+       allows, so the model carries the measured threshold shift.
+     - Row memory_lsb (pending, with eight attempts in the design notes);
+       rows model_agreement and model_misses; ``make sine``, recorded in
+       the datasheet.
+   * - M2
+     - At fast_hot with 1.08 V the model's gain from its two-level run was
+       2.93% against a best fit of 2.75% through the transistor codes, and
+       four levels came out one code apart.
+     - minor
+     - The front-end fit was sound. The codes carried the comparator's
+       threshold, which follows the DAC state and pulled them toward mid
+       scale. The model's threshold term now follows the DAC state as well.
+     - Row model_misses at every corner.
+   * - M3
+     - The over-range bench held its inputs at 0.6 V while every supply
+       started at 0 V, and its operating point converged only by ngspice's
+       transient fallback at slow_cold and fast_hot.
+     - minor
+     - The inputs ramp from 0 V with the supplies, and the operating point
+       converges.
+     - The over-range rows at every corner, with no fallback note in the
+       sign-off's report.

@@ -10,13 +10,12 @@ lower steps, L0 included, in the array's own LSB (that sum over 255).
 """
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure.waveform import MeasureError, column, read_table, value_at
+from measure.waveform import MeasureError, column, corner_value, print_figures, read_table, value_at
 
 DECISIONS = 8
 UNITS = 255
@@ -91,16 +90,13 @@ def main(argv=None):
     parser.add_argument("table", help="wrdata table with v(topp) and v(topn)")
     parser.add_argument("--vref", type=float, default=None, help="reference, default $SIGNOFF_VREF")
     arguments = parser.parse_args(argv)
-    vref = arguments.vref if arguments.vref is not None else os.environ.get("SIGNOFF_VREF")
     try:
-        if vref is None:
-            raise MeasureError("no reference given (--vref or SIGNOFF_VREF)")
-        result = figures(settled(read_table(Path(arguments.table))), float(vref) / 256)
+        vref = corner_value(arguments.vref, "--vref", "SIGNOFF_VREF")
+        result = figures(settled(read_table(Path(arguments.table))), vref / 256)
     except (MeasureError, ValueError) as error:
         print(f"dac_weights: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

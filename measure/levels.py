@@ -4,13 +4,12 @@
 """Read a whole-circuit run and print its conversion figures."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure.waveform import MeasureError, column, crossings, read_table, value_at
+from measure.waveform import MeasureError, column, corner_value, crossings, print_figures, read_table, value_at
 
 FULL_SCALE = 1.6
 BITS = 9
@@ -131,16 +130,13 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=None, help="supply, default $SIGNOFF_VDD")
     parser.add_argument("--no-fit", action="store_true", help="codes and decisions only")
     arguments = parser.parse_args(argv)
-    vdd = arguments.vdd if arguments.vdd is not None else os.environ.get("SIGNOFF_VDD")
     try:
-        if vdd is None:
-            raise MeasureError("no supply given (--vdd or SIGNOFF_VDD)")
-        figures = report(read_table(Path(arguments.table)), float(vdd), arguments.levels, not arguments.no_fit)
+        vdd = corner_value(arguments.vdd, "--vdd", "SIGNOFF_VDD")
+        figures = report(read_table(Path(arguments.table)), vdd, arguments.levels, not arguments.no_fit)
     except MeasureError as error:
         print(f"levels: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     return 0
 
 

@@ -4,13 +4,12 @@
 """Read the threshold searches of the comparator_memory bench and print memory_lsb."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure.waveform import MeasureError, crossings, value_at
+from measure.waveform import MeasureError, corner_value, crossings, print_figures, value_at
 
 VREF = 0.8
 LSB = VREF / 256
@@ -177,16 +176,13 @@ def main(argv=None):
     parser.add_argument("table", help="memory.txt of the comparator_memory bench")
     parser.add_argument("--vdd", type=float, default=None, help="supply, default $SIGNOFF_VDD")
     arguments = parser.parse_args(argv)
-    vdd = arguments.vdd if arguments.vdd is not None else os.environ.get("SIGNOFF_VDD")
     try:
-        if vdd is None:
-            raise MeasureError("no supply given (--vdd or SIGNOFF_VDD)")
-        figures = report(read_runs(arguments.table), float(vdd))
+        vdd = corner_value(arguments.vdd, "--vdd", "SIGNOFF_VDD")
+        figures = report(read_runs(arguments.table), vdd)
     except MeasureError as error:
         print(f"memory: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

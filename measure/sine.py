@@ -4,14 +4,13 @@
 """Read a whole-circuit sine run and print its dynamic figures."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from measure import dynamic, levels
-from measure.waveform import MeasureError, read_table
+from measure.waveform import MeasureError, corner_value, print_figures, read_table
 
 FULL_SCALE_CODES = 2 ** (levels.BITS - 1)
 
@@ -50,18 +49,15 @@ def main(argv=None):
     parser.add_argument("--codes", help="file to write the codes to, one a line")
     parser.add_argument("--vdd", type=float, default=None, help="supply, default $SIGNOFF_VDD")
     arguments = parser.parse_args(argv)
-    vdd = arguments.vdd if arguments.vdd is not None else os.environ.get("SIGNOFF_VDD")
     try:
-        if vdd is None:
-            raise MeasureError("no supply given (--vdd or SIGNOFF_VDD)")
-        result, codes = report(read_table(Path(arguments.table)), float(vdd), arguments.count, arguments.cycles)
+        vdd = corner_value(arguments.vdd, "--vdd", "SIGNOFF_VDD")
+        result, codes = report(read_table(Path(arguments.table)), vdd, arguments.count, arguments.cycles)
     except MeasureError as error:
         print(f"sine: {error}", file=sys.stderr)
         return 1
     if arguments.codes:
         Path(arguments.codes).write_text("".join(f"{code}\n" for code in codes))
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(result)
     return 0
 
 

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 """Tables written by ngspice's wrdata (wr_singlescale, wr_vecnames), and edges."""
 
+import os
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,24 @@ import numpy as np
 
 class MeasureError(Exception):
     pass
+
+
+def corner_value(given, option, variable):
+    """A value given as an option, or else the sign-off's value of the corner."""
+    if given is not None:
+        return float(given)
+    text = os.environ.get(variable)
+    if text is None:
+        raise MeasureError(f"no {option} given ({option} or {variable})")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"{variable} is not a number: {text!r}") from None
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 def read_table(path):

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from measure import levels
-from measure.waveform import MeasureError, crossings, read_table
+from measure.waveform import MeasureError, corner_value, crossings, read_table
 
 CASES = Path(__file__).parent / "cases"
 LSB = levels.LSB
@@ -247,3 +247,22 @@ def test_garbled_table_fails():
     with pytest.raises(MeasureError):
         read_table(CASES / "garbled_table.txt")
     assert levels.main([str(CASES / "garbled_table.txt"), "--vdd", "1.2"]) == 1
+
+
+# ==============================================================================
+# Corner values
+# ==============================================================================
+
+def test_corner_value_takes_the_option_before_the_environment(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    assert corner_value(1.32, "--vdd", "SIGNOFF_VDD") == 1.32
+    assert corner_value(None, "--vdd", "SIGNOFF_VDD") == 1.08
+
+
+@pytest.mark.parametrize("text", [None, "1.2V", ""])
+def test_corner_value_missing_or_garbled_fails(monkeypatch, text):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    if text is not None:
+        monkeypatch.setenv("SIGNOFF_VDD", text)
+    with pytest.raises(MeasureError):
+        corner_value(None, "--vdd", "SIGNOFF_VDD")
