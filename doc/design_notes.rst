@@ -90,6 +90,12 @@ every corner with the same codes (``signoff sim signoff/nitsar.toml
 overrange --corner slow_cold``). The sine bench starts its inputs the same
 way.
 
+**Comparator clock from a buf_2.** The comparator bench drove CKC from a
+kit buf_2, while the macro makes CKC with its CLK buffer and sg13g2_lgcp_1.
+With the real gate the first drawn comparator took 2.01 ns at ss, 1.08 V
+and 125 C, against 2.00 ns with the buf_2. The bench now drives CKC through
+sg13g2_buf_4 and the clock gate, held enabled.
+
 3. Sampling switch
 ==================
 
@@ -670,6 +676,14 @@ NITSAR_SDC. The platform also takes ABC's clock period from the first
 **Tracks off the cell grid.** The platform's track pitches miss the cell
 grid, so flow/tracks.tcl sets 0.48 um in x and 0.42 um in y on Metal1 to
 Metal5, and flow/fastroute.tcl a layer adjustment of 0.3.
+
+**Driver inputs loaded at 28 fF.** With the drivers of groups 3 to 7 twice
+as wide for the drawn array, a group 7 driver takes 33 fC for a 1.2 V input
+step at tt, about 28 fF. That load on every DP and DN port put the logic at
+166.7 uW. Each port now carries its own driver's load with 2 fF of wire,
+4 to 30 fF, and ``signoff sim signoff/nitsar.toml flow`` gives 153.2 uW,
+with setup and hold slack of 0.234 and 0.251 ns at the slow corner and
+0.621 and 0.096 ns at the fast one.
 
 8. DAC layout
 =============

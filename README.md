@@ -225,12 +225,18 @@ signoff`.
 ## 5. Open items
 
 signoff/pending, which CI prints, holds one departure from the
-specification. The project writes no scripts of its own for LU.b and the
+specification, two project rows missed on the drawn front end, and one case
+outside CI. The project writes no scripts of its own for LU.b and the
 wide-metal spacing rules, because the sign-off's DRC runs the kit's KLayout
-deck, which holds them, on the drawn switch. The stretch row
-switch_sfdr_stretch is missed at 69.5 dBc, and the design target of 120 uW
-in total is missed at 194.5 uW. Neither gates a release. The drivers,
-comparator and decap are not drawn, so their area in the datasheet is an
-estimate. With the drawn DAC extracted, dac_settling is missed at slow_cold
-at 1.03 LSB, because the drivers were sized for the schematic's wire loads
-(doc/design_notes.rst, section 8).
+deck, which holds them, on every drawn block. The comparator's memory row
+(0.1 LSB) is missed at tt and slow_cold, because the one cure found costs
+more power than the specification's 200 uW allows, and the model carries
+the measured threshold shift instead. The top-plate parasitic is over its
+3.5% budget at fast_hot, and the levels and over-range rows that the range
+sets still hold. The comparator's own 1.8 ns target is missed at the
+slow_hot crossing, where the specification's 2 ns holds. The stretch row
+switch_sfdr_stretch and the design target of 120 uW in total are missed,
+and neither gates a release. The drivers and decap are not drawn, so their
+area in the datasheet is an estimate. The layout scripts of the switch and
+the comparator share five small drawing helpers, which are kept in each
+script so that each runs alone in KLayout.
