@@ -96,6 +96,13 @@ With the real gate the first drawn comparator took 2.01 ns at ss, 1.08 V
 and 125 C, against 2.00 ns with the buf_2. The bench now drives CKC through
 sg13g2_buf_4 and the clock gate, held enabled.
 
+**Levels runs cut off in CI.** On the drawn front end the whole-circuit
+run of the levels bench takes 17 to 18 CPU-minutes, and the model's block
+runs and memory search add 2 to 5 more. With seven levels runs and the other
+benches sharing 8 cores, the runs at tt and slow_cold passed the bench's
+time-out of 20 minutes in the first clean-clone run of .ci/run, and their
+rows gave no value. The levels bench now has 45 minutes.
+
 3. Sampling switch
 ==================
 
