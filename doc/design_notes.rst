@@ -96,12 +96,13 @@ With the real gate the first drawn comparator took 2.01 ns at ss, 1.08 V
 and 125 C, against 2.00 ns with the buf_2. The bench now drives CKC through
 sg13g2_buf_4 and the clock gate, held enabled.
 
-**Levels runs cut off in CI.** On the drawn front end the whole-circuit
-run of the levels bench takes 17 to 18 CPU-minutes, and the model's block
-runs and memory search add 2 to 5 more. With seven levels runs and the other
-benches sharing 8 cores, the runs at tt and slow_cold passed the bench's
-time-out of 20 minutes in the first clean-clone run of .ci/run, and their
-rows gave no value. The levels bench now has 45 minutes.
+**Levels runs cut off in CI.** In the first clean-clone run of .ci/run on
+the drawn front end, a sine and the crossings still ran beside it, and the
+whole-circuit runs of the levels bench logged 17 to 18 CPU-minutes, with 2
+more for the model's block runs. The runs at tt and slow_cold passed the
+bench's time-out of 20 minutes and gave no value. The levels bench now has
+45 minutes. On cores of its own, the next clean-clone run logged 10.2 to
+10.7 CPU-minutes for the whole circuit and 11.8 for the whole bench at tt.
 
 3. Sampling switch
 ==================
@@ -485,8 +486,14 @@ signoff's time-out. The deck now names the copy relative to the run folder.
 **Comparator fault too small for the model.** The comparator's input pair
 drawn at a sixteenth of its width raised the noise estimate from 0.30 to
 0.79 mV at tt, which the model turns into 53.1 dBFS. That passes the 49 dBFS
-row, so the planted circuit fault is the group 7 B-half pull-up drawn at
-0.5u in place of 8u (tests/faults/driver_msb_pullup_narrow.patch).
+row, so the planted circuit fault is a narrow driver pull-up. It was first
+the group 7 B half at 0.5u. With the model's comparator memory run, that
+fault left the group 7 step so far from settled that the memory search never
+bracketed the threshold, and the model bench stopped with an error, which is
+no catch. The fault is now the group 6 B-half pull-up at 0.5u in place of 8u
+(tests/faults/driver_group6_pullup_narrow.patch), which the memory run does
+not move, and the model gives 32.9, 32.4 and 39.5 dBFS at tt, slow_cold and
+fast_hot (``signoff sim signoff/nitsar.toml model`` on a patched copy).
 
 **Model agreement at its limit.** The model's codes differ from the
 transistors' by exactly 1 LSB at every corner. A whole-circuit run at tt
