@@ -36,10 +36,12 @@ The signal path is shown in the following block diagram.
     CK_SAMPLE ──┘          nitsar_comparator ── CMP ──────────────────────► nitsar_sar (logic) ─────┘
     CLK ──────────────────────── CKC ◄──────── sg13g2_lgcp_1 ◄─ CMP_EN     ──► DOUT[8:0], DONE
 
-The main figures are given in the following table. The SNDR, SFDR and ENOB
-come from the behavioural model with its parameters from block simulations
-at each corner, and the other figures from transistor runs with the switch
-pair extracted. Section 5 gives every figure at every corner with its run.
+The switch pair, both DAC sides and the comparator are drawn, and every
+bench that holds one of them simulates its extracted layout. The main
+figures are given in the following table. The SNDR, SFDR and ENOB come from
+the behavioural model with its parameters from block simulations at each
+corner, and the other figures from transistor runs with the drawn blocks
+extracted. Section 5 gives every figure at every corner with its run.
 
 .. list-table::
    :header-rows: 1
@@ -76,38 +78,43 @@ pair extracted. Section 5 gives every figure at every corner with its run.
      -
      - V p-p
    * - SNDR at 4.89 MHz, -0.5 dBFS (model)
-     - 55.1
+     - 55.2
      - 55.2
      -
      - dBFS
+   * - SNDR at 4.84 MHz, -0.5 dBFS, 64 samples (transistors)
+     - 55.6
+     - 55.6
+     -
+     - dBFS
    * - SFDR at 4.89 MHz, -0.5 dBFS (model)
-     - 65.0
-     - 71.0
+     - 67.1
+     - 69.1
      -
      - dBc
    * - ENOB (model)
-     - 8.86
-     - 8.88
+     - 8.87
+     - 8.87
      -
      - bit
    * - Code error of 16 levels after best fit
      -
-     - 0.52
-     - 0.58
+     - 0.46
+     - 0.62
      - LSB
    * - Gain error, before trim
      -
-     - 3.0
+     - 3.10
      -
      - %
    * - Power, analog and logic, at 1.2 V and 27 C
      -
-     - 194.5
+     - 193.9
      -
      - uW
-   * - Area, drawn switch pair, routed logic and estimated rest
+   * - Area, drawn blocks, routed logic and estimated rest
      -
-     - 30187
+     - 51945
      -
      - um2
 
@@ -287,14 +294,14 @@ CK_SAMPLE had been high for 10 us at fast_hot the sample was 0.14 LSB off.
 5. Results
 ==========
 
-Every figure below comes from one ``signoff run signoff/nitsar.toml`` in a
-clean clone (.ci/run on commit d4ad78b), unless the table names another run.
-The switch pair is extracted in every bench that holds it, and the DACs,
-drivers, comparator, decap and the logic's kit cells are schematics. A
-source of "switch extracted" marks such a whole-circuit or block run, and
-"model" a figure of the behavioural model with its parameters from block
-simulations at the same corner. The corners are tt (tt, 1.2 V, 27 C),
-slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C,
+Every figure below comes from one ``signoff run`` of each configuration in
+signoff/ in a clean clone (.ci/run on commit c1ebb57), unless the table
+names another run. The switch pair, both DACs and the comparator are
+extracted in every bench that holds them, and the drivers, decap and the
+logic's kit cells are schematics. A source of "extracted" marks such a
+whole-circuit or block run, and "model" a figure of the behavioural model
+with its parameters from block simulations at the same corner. The corners
+are tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C,
 bcs passives).
 
 5.1 Conversion
@@ -317,46 +324,53 @@ following table.
      - Source
    * - Code error after best fit, LSB (levels)
      - at most 2
-     - 0.52
-     - 0.58
-     - 0.47
-     - switch extracted
+     - 0.46
+     - 0.48
+     - 0.62
+     - extracted
    * - Code error in 4 mismatch samples at tt, LSB (levels)
      - at most 2
-     - 0.43 to 0.54
+     - 0.43 to 0.48
      -
      -
-     - switch extracted
+     - extracted
    * - Gain error, % (levels)
      - reported
-     - 3.00
-     - 2.76
-     - 2.95
-     - switch extracted
+     - 3.10
+     - 2.86
+     - 3.22
+     - extracted
    * - Offset, LSB (levels)
      - reported
-     - 0.12
-     - 0.06
-     - 0.25
-     - switch extracted
+     - 0.19
+     - 0.13
+     - 0.31
+     - extracted
    * - Largest model code difference, LSB (levels)
      - at most 1
+     - 0
+     - 0
      - 1
-     - 1
-     - 1
-     - model and switch extracted
+     - model and extracted
+   * - Levels a code apart with the model's level more than 0.2 LSB from
+       the transition (levels)
+     - 0
+     - 0
+     - 0
+     - 0
+     - model and extracted
    * - Decisions in every conversion (levels, power)
      - exactly 9
      - 9
      - 9
      - 9
-     - switch extracted
+     - extracted
    * - Codes at +1.0 V and -1.0 V differential (overrange)
      - 511 and 0
      - 511, 0
      - 511, 0
      - 511, 0
-     - switch extracted
+     - extracted
 
 The gain error of about 3% comes from the top-plate parasitic capacitance,
 which attenuates the DAC steps but not the sampled input. It is left for the
@@ -391,27 +405,47 @@ table.
    * - SNDR, dBFS (model)
      - at least 49 (52 at tt)
      - 55.2
+     - 55.4
      - 55.2
-     - 55.1
      - model
    * - SFDR, dBc (model)
      - reported
-     - 71.0
-     - 65.0
-     - 75.5
+     - 69.1
+     - 67.1
+     - 75.1
      - model
    * - ENOB, bit (model)
      - reported
-     - 8.88
-     - 8.88
-     - 8.86
+     - 8.87
+     - 8.91
+     - 8.87
      - model
+   * - SNDR of a 64-sample sine, dBFS (sine)
+     - reported
+     - 55.6
+     - 56.2
+     -
+     - extracted
+   * - SFDR of a 64-sample sine, dBc (sine)
+     - reported
+     - 63.4
+     - 66.0
+     -
+     - extracted
    * - SFDR of the sampled values, full scale, dBc (switch_sfdr)
      - at least 62 (70 at tt)
-     - 69.5
-     - 66.8
-     - 76.2
+     - 69.7
+     - 67.9
+     - 76.0
      - extracted
+
+The sine rows come from ``make sine``, which converts 31 cycles of a
+-0.5 dBFS sine in 64 conversions (4.84 MHz) through the whole circuit with
+the drawn blocks extracted, outside CI. It took 57 CPU-minutes a corner. A
+record of 64 codes gives the SNDR to within about 0.5 dB, so the transistor
+figure agrees with the model's within that spread. With the DACs and
+comparator as schematics the same bench gave 55.8 and 55.1 dBFS and 64.0
+and 62.9 dBc at tt and slow_cold.
 
 The model's parameters at each corner are given in the following table.
 
@@ -425,9 +459,9 @@ The model's parameters at each corner are given in the following table.
      - fast_hot
      - Block run
    * - Second and third harmonic of the held values, dBc
-     - -88.5, -69.5
-     - -86.6, -66.8
-     - -90.6, -76.2
+     - -88.8, -69.7
+     - -85.7, -67.9
+     - -91.7, -76.0
      - switch pair with its DAC load
    * - DAC unit sigma, % (seed 11, 256 units)
      - 0.42
@@ -435,34 +469,44 @@ The model's parameters at each corner are given in the following table.
      - 0.42
      - unit Monte Carlo
    * - Top-plate capacitance, fF
-     - 2190
-     - 2394
-     - 1985
+     - 2339
+     - 2542
+     - 2136
      - AC at 1 MHz
    * - kT/C noise, differential, uV rms
-     - 61.5
-     - 51.9
-     - 74.4
+     - 59.5
+     - 50.3
+     - 71.7
      - from the top-plate capacitance
    * - Comparator noise estimate, uV rms
-     - 296
-     - 224
-     - 390
+     - 267
+     - 201
+     - 352
      - ``.noise`` of the input pair
    * - Input gain, DAC gain
-     - 0.9956, 0.9695
-     - 0.9963, 0.9714
-     - 0.9956, 0.9672
+     - 0.9964, 0.9675
+     - 0.9967, 0.9700
+     - 0.9960, 0.9644
+     - front end on two DC levels
+   * - Top-plate parasitic Cp/Ct, % (at most 3.5, pending)
+     - 3.36
+     - 3.09
+     - 3.69
      - front end on two DC levels
    * - Offset, LSB
-     - 0.06
-     - 0.02
-     - 0.11
+     - 0.07
+     - 0.03
+     - 0.13
      - front end on two DC levels
+   * - Comparator threshold and its shift per group 7 step, LSB
+     - -0.105, -0.165
+     - -0.058, -0.134
+     - -0.177, 0.008
+     - comparator_memory search
    * - Worst step settling error (D8 step), LSB
      - 0.016
-     - 0.021
-     - 0.024
+     - 0.016
+     - 0.025
      - front end, normal and slow clock
 
 The model's output spectrum at tt is shown in the following figure.
@@ -494,19 +538,19 @@ the following table.
    * - Hold droop, mV (switch_droop)
      - at most 1
      - 0.009
-     - 0.009
-     - 0.074
+     - 0.008
+     - 0.070
      - extracted
    * - Hold droop in 8 mismatch samples, mV (switch_droop)
      - at most 1
      -
      -
-     - 0.071 to 0.077
+     - 0.066 to 0.073
      - extracted
    * - Gate below 50 mV after the sampling edge, ns (switch_droop)
      - at most 3
      - 0.72
-     - 1.10
+     - 1.11
      - 0.57
      - extracted
    * - Boosted Vgs at 1.0 V input, share of AVDD (switch_sfdr)
@@ -529,9 +573,9 @@ the following table.
      - extracted
    * - First sample after a supply dip or power-up ramp, LSB (switch_recovery)
      - at most 0.25
-     - 0.18
-     - 0.13
-     - 0.14
+     - 0.24
+     - 0.19
+     - 0.19
      - extracted
 
 The drawn pair is shown in the following figure.
@@ -542,9 +586,16 @@ The drawn pair is shown in the following figure.
 5.4 Comparator and DAC
 ----------------------
 
-The comparator is driven from its DAC, and the DAC steps come from the
-drivers with the logic outputs 0.9 ns after each CLK falling edge. The
-results are given in the following table.
+The comparator is driven from both DACs and their drivers, with CKC made by
+the CLK buffer and the kit clock gate as in the macro. Its memory is the
+largest shift of its threshold after a decision on a residue of about
+VREF/2 against one after a decision on 4 LSB. The DAC's weights come from
+its own configuration, signoff/nitsar_dac.toml, which steps each bottom net
+of the extracted array, loaded by kit capacitors for the comparator and the
+off switch, and takes each decision's step against its share of the
+array's own full scale. The DAC steps of dac_settling come from the drivers
+with the logic outputs 0.9 ns after each CLK falling edge. The results are
+given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -558,16 +609,60 @@ results are given in the following table.
      - Source
    * - 2 mV input of either sign, clock edge to CMP, ns (comparator)
      - at most 2 (1.8 own target)
-     - 1.05
-     - 1.58
-     - 0.90
-     - schematic
+     - 1.13
+     - 1.78
+     - 0.93
+     - extracted
+   * - Extracted XA - XB and OA - OB, fF (comparator)
+     - reported
+     - 0.008, -0.045
+     -
+     -
+     - extracted
+   * - Threshold shift after a large decision, LSB (comparator_memory)
+     - at most 0.1 (pending)
+     - 0.19
+     - 0.16
+     - 0.037
+     - extracted
+   * - Worst decision weight error, LSB (dac_weights)
+     - at most 0.25
+     - 0.028
+     - 0.026
+     - 0.031
+     - DAC extracted
+   * - Mid-scale carry error, LSB (dac_weights)
+     - within 0.25
+     - 0.055
+     - 0.051
+     - 0.061
+     - DAC extracted
+   * - Weight and carry error in 8 mismatch samples, LSB (dac_weights)
+     - within 0.5
+     - 0.056, 0.115
+     -
+     -
+     - DAC extracted
    * - Worst DAC step error at the comparator's next edge, LSB (dac_settling)
      - at most 0.25
-     - 0.014
-     - 0.024
-     - 0.010
-     - schematic
+     - 0.013
+     - 0.018
+     - 0.011
+     - DAC extracted
+
+The memory row is missed at tt and slow_cold. When the tail turns on, the
+input pair pulls both top plates down by about 10 mV, and the moved bottom
+plates absorb that kick unequally through the NMOS and PMOS drivers, so the
+threshold follows the DAC state. The only cure found, a tail turned on
+ahead of the reset release, costs 6.4 to 12.9 uW at tt, which the power
+limit can't hold, and the model carries the measured shift instead. The
+drawn DAC side and comparator are shown in the following figures.
+
+.. image:: nitsar_dac_layout.png
+   :width: 600
+
+.. image:: nitsar_comparator_layout.png
+   :width: 600
 
 5.5 Logic
 ---------
@@ -606,11 +701,11 @@ eight conversions. The results are given in the following table.
      - routed netlist
    * - Setup slack at slow and fast, ns (flow)
      - at least 0
-     - 0.205, 0.614
+     - 0.234, 0.621
      - routed netlist
    * - Hold slack at slow and fast, ns (flow)
      - at least 0
-     - 0.393, 0.163
+     - 0.251, 0.096
      - routed netlist
 
 6. Power
@@ -618,9 +713,10 @@ eight conversions. The results are given in the following table.
 
 Power is taken at the typical corner, 1.2 V and 27 C. The analog figure is
 the average of the AVDD and VREF supplies over two whole conversions of the
-power bench, with the switch extracted. The logic figure is the routed
-netlist's power report, which also holds the CLK tree and the clock gates.
-The breakdown is given in the following table.
+power bench, with the drawn blocks extracted. The logic figure is the routed
+netlist's power report, which also holds the CLK tree and the clock gates,
+with each logic output loaded by its driver's input. The breakdown is given
+in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -630,37 +726,39 @@ The breakdown is given in the following table.
      - uW
      - Source
    * - AVDD (switch pair, comparator)
-     - 20.3
-     - power bench, switch extracted
+     - 22.7
+     - power bench, extracted
    * - VREF (DAC drivers)
-     - 14.4
-     - power bench, switch extracted
+     - 17.9
+     - power bench, extracted
    * - Logic, clock tree and clock gates
-     - 97.5
+     - 93.7
      - flow, routed netlist
    * - Logic, registers
-     - 39.3
+     - 39.1
      - flow, routed netlist
    * - Logic, combinational
-     - 23.0
+     - 20.4
      - flow, routed netlist
    * - Total (limit 200, design target 120)
-     - 194.5
+     - 193.9
      -
 
 The logic takes most of the power. Its report counts the kit flops' clock
 energy twice (design notes, section 7), so the logic figure is pessimistic.
 About 42 uW of it is a chain of delay buffers that the tree builder inserts
-ahead of the CKC clock gate.
+ahead of the CKC clock gate. The drawn DAC adds about 3.5 uW of VREF power
+over its schematic, from the capacitance between bottom plates of
+neighbouring columns.
 
 7. Area
 =======
 
-Only the switch pair is drawn. The logic's area comes from the routed flow,
-and the other blocks are estimated by doc/area_estimate.py from their
-netlists (capacitor units at their drawn pitch with 50% for routing,
-transistors at twelve times their gate area, the decap at 1.3 times). The
-areas are given in the following table.
+The switch pair, the DAC and the comparator are drawn, and their areas come
+from the sign-off's LVS of each. The logic's area comes from the routed
+flow, and the drivers and decap are estimated by doc/area_estimate.py from
+their netlists (transistors at twelve times their gate area, the decap at
+1.3 times). The areas are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -672,30 +770,30 @@ areas are given in the following table.
    * - Switch pair (nitsar_switch)
      - 7753
      - drawn
-   * - Logic, core area (cells 3183)
+   * - DACs, both sides (nitsar_dac, twice)
+     - 27016
+     - drawn
+   * - Comparator (nitsar_comparator)
+     - 1240
+     - drawn
+   * - Logic, core area
      - 5275
      - routed flow
-   * - DACs, both sides
-     - 6459
-     - estimate
    * - Drivers, both sides
-     - 137
-     - estimate
-   * - Comparator
-     - 163
+     - 261
      - estimate
    * - VREF decap (99 pF)
      - 10400
      - estimate
    * - Total, without top-level routing
-     - 30187
+     - 51945
      - drawn, routed and estimated
 
 8. Open items
 =============
 
-The open items are listed in the following table. None of them gates a
-release.
+The open items are listed in the following table. None of them is a row
+of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -703,17 +801,24 @@ release.
 
    * - Item
      - State
+   * - memory_lsb, 0.1 LSB, own row
+     - missed at 0.19 and 0.16 LSB at tt and slow_cold; the cure found
+       costs more power than the specification allows, and the model
+       carries the shift
+   * - cp_ct, 3.5%, own row
+     - missed at 3.69% at fast_hot; the levels and over-range rows that the
+       range sets hold
+   * - comparator_delay_target, 1.8 ns, at the slow_hot crossing
+     - missed at 1.862 ns outside CI; the specification's 2 ns holds
    * - switch_sfdr_stretch, 70 dBc at tt
-     - missed at 69.5 dBc on the extracted pair (75.8 dBc on the schematic)
+     - missed at 69.7 dBc on the extracted pair
    * - Total power design target, 120 uW
-     - missed at 194.5 uW, the limit of 200 uW is met
-   * - model_agreement margin
-     - met at exactly 1 LSB at every corner, with no margin
+     - missed at 193.9 uW, the limit of 200 uW is met
    * - Own scripts for LU.b and the wide-metal spacing rules
      - not written, a departure from the specification, because the
-       sign-off's DRC runs the kit's deck, which holds these rules, on the
-       drawn switch
-   * - Layout of the DACs, drivers, comparator, decap and logic
+       sign-off's DRC runs the kit's deck, which holds these rules, on
+       every drawn block
+   * - Layout of the drivers, decap and the whole macro
      - not drawn, area estimated
    * - Foreground capacitor calibration
      - left for a later version

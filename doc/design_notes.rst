@@ -394,7 +394,7 @@ none of them was kept, because of the power given below.
 5   pull-ups 4.6, pull-downs 4 times wider               0.082  0.066      0.028
 6   pull-ups 5.2, pull-downs 4 times wider               0.050  0.041      0.060
 7   change 1, and the delay stage XB2N/XB2P at L = 1.5   0.034  0.029      0.004
-    um, which lengthens the lead of the tail
+    um, which lengthens the tail's lead
 8   change 7 with the tail split, 0.5 um on CLKT and     0.111
     1.0 um on CLKI
 ==  ===================================================  =====  =========  ========
@@ -422,13 +422,13 @@ comparator``), against 1.05, 1.58 and 0.90 ns without it, because X is
 already low when the reset is released. At fast_hot with 1.08 V memory_lsb
 was 0.026 LSB, against 0.284 without it.
 
-**Tail lead not kept.** During the lead the tail draws its full current
+**Tail lead not kept.** During its lead the tail draws its full current
 through the four reset devices. The power bench at tt (``signoff sim
 signoff/nitsar.toml power --corner tt``, switch extracted, the rest
 schematic) gave 47.6 uW of analog power with change 7, against 34.7 uW
 without it. With the routed logic's 159.8 uW the total is 207.4 uW, over the
 specification's 200 uW at tt. A tail split into 0.5 um on CLKT and 1.0 um on
-CLKI (change 8) drew 41.1 uW but gave 0.111 LSB at tt, so the lead needs the
+CLKI (change 8) drew 41.1 uW but gave 0.111 LSB at tt, so that lead needs the
 full tail current, and it costs 6.4 to 12.9 uW that the power row can't
 hold. The whole-circuit runs also took longer with change 7, 828, 865 and
 981 CPU-seconds for levels at tt, slow_cold and fast_hot against 504 and 534

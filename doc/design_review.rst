@@ -519,7 +519,11 @@ cases are listed in the following table.
      - The front-end fit was sound. The codes carried the comparator's
        threshold, which follows the DAC state and pulled them toward mid
        scale. The model's threshold term now follows the DAC state as well.
-     - Row model_misses at every corner.
+     - Row model_misses at every corner. With the term, the levels bench at
+       fast_hot with 1.08 V (``signoff sim signoff/nitsar.toml levels
+       --corner fast_hot --at vdd=1.08``, extracted) gives model_misses 0,
+       against 2 before, and model_error_lsb 1 on a level 0.016 LSB from
+       its transition.
    * - M3
      - The over-range bench held its inputs at 0.6 V while every supply
        started at 0 V, and its operating point converged only by ngspice's

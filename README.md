@@ -31,50 +31,61 @@ level.
 
 ## 1. Results
 
-The switch pair is drawn (layout/nitsar_switch.py) and every bench that holds
-it simulates its extracted netlist, while the DACs, drivers, comparator,
-decap and logic cells stay schematics. The behavioural model takes its
-parameters from block simulations at each corner, and the logic is judged by
-its own testbench and by the kit's stock OpenROAD flow. The figures below
-come from one `signoff run` of each configuration in a clean clone (.ci/run
-on commit d4ad78b), which gave SIGNOFF PASS on signoff/nitsar.toml, with
-all 36 rows met and the goal and three planted faults passed, and SIGNOFF
-PASS on signoff/nitsar_switch.toml. The schematic
-figures of the switch rows come from `signoff sim signoff/nitsar.toml
-switch_sfdr switch_droop switch_recovery --schematic` at each corner. The
+The switch pair, both DAC sides and the comparator are drawn
+(layout/nitsar_switch.py, layout/nitsar_dac.py, layout/nitsar_comparator.py),
+and every bench that holds one of them simulates its extracted netlist,
+while the drivers, decap and logic cells stay schematics. The behavioural
+model takes its parameters from block simulations at each corner, and the
+logic is judged by its own testbench and by the kit's stock OpenROAD flow.
+The figures below come from one `signoff run` of each configuration in a
+clean clone (.ci/run on commit c1ebb57), unless the row names another run.
+That run gave SIGNOFF OPEN on signoff/nitsar.toml, where every row of the
+specification, the power goal and the planted faults passed and the two
+missed project rows memory_lsb and cp_ct stand in signoff/pending, and
+SIGNOFF PASS on the DAC, comparator and switch configurations. The
 datasheet, doc/datasheet.rst, gives every figure with its source. Results at
-each corner are given in the following table.
+each corner are given in the following table, where "extracted" means that
+the switch, DACs and comparator in the run were extracted.
 
 | Row (bench)                                  | Limit         | tt    | slow_cold | fast_hot | Source                      |
 |----------------------------------------------|---------------|-------|-----------|----------|-----------------------------|
-| levels_error, LSB (levels)                   | at most 2     | 0.52  | 0.58      | 0.47     | switch extracted            |
-| levels_mismatch, LSB, 4 samples at tt        | at most 2     | 0.43 to 0.54 |    |          | switch extracted            |
-| levels_gain_error, % (levels)                | reported      | 3.00  | 2.76      | 2.95     | switch extracted            |
-| levels_offset, LSB (levels)                  | reported      | 0.12  | 0.06      | 0.25     | switch extracted            |
-| model_agreement, LSB (levels)                | at most 1     | 1     | 1         | 1        | model against switch extracted |
-| model_sndr, dBFS (model)                     | at least 49 (52 at tt) | 55.2 | 55.2 | 55.1     | model                       |
-| model sfdr_dbc (model)                       | reported      | 71.0  | 65.0      | 75.5     | model                       |
-| model enob (model)                           | reported      | 8.88  | 8.88      | 8.86     | model                       |
-| decisions in every conversion (levels, power, overrange) | exactly 9 | 9 | 9       | 9        | switch extracted            |
-| overrange codes at +1.0 and -1.0 V (overrange) | 511 and 0   | 511, 0 | 511, 0   | 511, 0   | switch extracted            |
-| switch_sfdr, dBc (switch_sfdr)               | at least 62   | 69.5  | 66.8      | 76.2     | extracted                   |
-| switch_sfdr, dBc (switch_sfdr)               | at least 62   | 75.8  | 72.5      | 78.3     | schematic                   |
-| switch_droop, mV (switch_droop)              | at most 1     | 0.009 | 0.009     | 0.074    | extracted                   |
-| switch_droop, mV (switch_droop)              | at most 1     | 0.0001 | 0.0006   | 0.086    | schematic                   |
-| switch_droop, mV, 8 samples at fast_hot      | at most 1     |       |           | 0.071 to 0.077 | extracted             |
-| switch_gate_fall, ns (switch_droop)          | at most 3     | 0.72  | 1.10      | 0.57     | extracted                   |
-| switch_gate_fall, ns (switch_droop)          | at most 3     | 0.43  | 0.62      | 0.36     | schematic                   |
+| levels_error, LSB (levels)                   | at most 2     | 0.46 | 0.48 | 0.62 | extracted              |
+| levels_mismatch, LSB, 4 samples at tt        | at most 2     | 0.43 to 0.48 |    |          | extracted                   |
+| levels_gain_error, % (levels)                | reported      | 3.10 | 2.86 | 3.22 | extracted            |
+| levels_offset, LSB (levels)                  | reported      | 0.19 | 0.13 | 0.31 | extracted              |
+| model_agreement, LSB (levels)                | at most 1     | 0 | 0 | 1 | model against extracted   |
+| model_misses (levels)                        | 0             | 0 | 0 | 0 | model against extracted |
+| model_sndr, dBFS (model)                     | at least 49 (52 at tt) | 55.2 | 55.4 | 55.2     | model                       |
+| model sfdr_dbc (model)                       | reported      | 69.1  | 67.1      | 75.1     | model                       |
+| model enob (model)                           | reported      | 8.87  | 8.91      | 8.87     | model                       |
+| sine SNDR, dBFS, 64 samples (`make sine`)    | reported      | 55.6  | 56.2      |          | extracted                   |
+| sine SFDR, dBc, 64 samples (`make sine`)     | reported      | 63.4  | 66.0      |          | extracted                   |
+| decisions in every conversion (levels, power, overrange) | exactly 9 | 9 | 9       | 9        | extracted                   |
+| overrange codes at +1.0 and -1.0 V (overrange) | 511 and 0   | 511, 0 | 511, 0   | 511, 0   | extracted                   |
+| cp_ct, % (model)                             | at most 3.5, pending | 3.36 | 3.09  | 3.69     | extracted                   |
+| switch_sfdr, dBc (switch_sfdr)               | at least 62   | 69.7  | 67.9      | 76.0     | extracted                   |
+| switch_droop, mV (switch_droop)              | at most 1     | 0.009 | 0.008     | 0.070    | extracted                   |
+| switch_droop, mV, 8 samples at fast_hot      | at most 1     |       |           | 0.066 to 0.073 | extracted             |
+| switch_gate_fall, ns (switch_droop)          | at most 3     | 0.72  | 1.11      | 0.57     | extracted                   |
 | switch_vgs_boost, share of AVDD (switch_sfdr) | at least 0.95 | 0.969 | 0.971    | 0.966    | extracted                   |
-| switch_vgs_boost, share of AVDD (switch_sfdr) | at least 0.95 | 0.978 | 0.979    | 0.975    | schematic                   |
 | edge stress, V (both switch benches)         | at most 1.65  | 1.38  | 1.40      | 1.42     | extracted                   |
-| edge stress, V (both switch benches)         | at most 1.65  | 1.37  | 1.38      | 1.53     | schematic                   |
 | settled margin, mV (both switch benches)     | at least 0    | 40.3  | 9.2       | 40.0     | extracted                   |
-| settled margin, mV (both switch benches)     | at least 0    | 31.8  | 16.8      | 36.9     | schematic                   |
-| switch_recovery, LSB (switch_recovery)       | at most 0.25  | 0.18  | 0.13      | 0.14     | extracted                   |
-| switch_recovery, LSB (switch_recovery)       | at most 0.25  | 0.09  | 0.09      | 0.08     | schematic                   |
-| comparator_delay, ns (comparator)            | at most 2 (1.8) | 1.05 | 1.58     | 0.90     | schematic                   |
-| dac_settling, LSB (dac_settling)             | at most 0.25  | 0.014 | 0.024     | 0.010    | schematic                   |
-| analog_power, uW (power)                     | at most 200   | 34.7  |           |          | switch extracted            |
+| switch_recovery, LSB (switch_recovery)       | at most 0.25  | 0.24  | 0.19      | 0.19     | extracted                   |
+| comparator_delay, ns (comparator)            | at most 2 (1.8) | 1.13 | 1.78     | 0.93     | extracted                   |
+| memory_lsb, LSB (comparator_memory)          | at most 0.1, pending | 0.19 | 0.16 | 0.037   | extracted                   |
+| dac_settling, LSB (dac_settling)             | at most 0.25  | 0.013 | 0.018     | 0.011    | DAC extracted               |
+| dac_weights, LSB (dac_weights, DAC configuration) | at most 0.25 | 0.028 | 0.026 | 0.031   | DAC extracted               |
+| dac_carry, LSB (dac_weights, DAC configuration) | within 0.25 | 0.055 | 0.051    | 0.061    | DAC extracted               |
+| analog_power, uW (power)                     | at most 200   | 40.6  |           |          | extracted                   |
+
+The comparator's own configuration gives comparator_delay of 1.13, 1.78
+and 0.93 ns on the extracted comparator driven from its schematic DAC, and
+the DAC's configuration gives dac_weights of 0.033 to 0.056 LSB and
+dac_carry of 0.019 to 0.115 LSB in eight mismatch samples at tt (limits 0.5).
+The sine figures come from `make sine` (tb/sine.toml, 31 cycles in 64
+conversions at -0.5 dBFS), which took 57 CPU-minutes a corner. With the DAC
+and comparator as schematics, the same bench gave 55.8 and 55.1 dBFS and
+64.0 and 62.9 dBc.
 
 The logic rows have no transistor corner. They are given in the following
 table, the slacks at the kit's slow and fast Liberty corners with a 5%
@@ -87,48 +98,42 @@ the activity of a simulated conversion.
 | logic_conversions (logic)                    | at least 1000 | 1121                   |
 | logic_reset_unknowns (logic)                 | 0             | 0                      |
 | flow_route_violations (flow)                 | 0             | 0                      |
-| flow_setup_slack_slow / fast, ns (flow)      | at least 0    | 0.205 / 0.614          |
-| flow_hold_slack_slow / fast, ns (flow)       | at least 0    | 0.393 / 0.163          |
-| logic_power, uW (flow)                       | at most 200   | 159.8                  |
-| total_power_uw, analog and logic (goal)      | at most 200   | 194.5                  |
+| flow_setup_slack_slow / fast, ns (flow)      | at least 0    | 0.234 / 0.621          |
+| flow_hold_slack_slow / fast, ns (flow)       | at least 0    | 0.251 / 0.096          |
+| logic_power, uW (flow)                       | at most 200   | 153.2                  |
+| total_power_uw, analog and logic (goal)      | at most 200   | 193.9                  |
 
-The stretch row switch_sfdr_stretch (70 dBc at tt) is missed on the
-extracted pair at 69.5 dBc, against 75.8 dBc on the schematic. The model's
-codes differ from the transistors' by exactly 1 LSB at every corner, which
-meets model_agreement with no margin (doc/design_notes.rst, section 6). The
-total power meets its 200 uW goal but not the design target of 120 uW,
-because the clock gates and the delay buffers of the logic's clock tree take
-most of the logic's 159.8 uW. The device-voltage rows print the worst of two
-benches each, and the table gives the tighter of the two. The drawn pair has
-an area of 7753 um2 and 259 fF of extracted wiring capacitance. Its own
-configuration, signoff/nitsar_switch.toml, passes DRC, LVS and switch_sfdr at
-the three corners. The corner crossings, run outside CI by `make -j5
-crossings`, are recorded in doc/crossings.rst, and every row holds at all
-five. All four planted faults are caught.
+The comparator decides against small residues after large decisions,
+because the tail's common-mode kick on the top plates is absorbed unequally
+by the moved bottom plates' NMOS and PMOS drivers. Its memory row of 0.1 LSB
+is missed at tt and slow_cold, and the model carries the measured threshold
+shift, which brings model_misses to 0 at every corner. The top-plate
+parasitic is 3.69% at fast_hot against its 3.5% budget. The stretch row
+switch_sfdr_stretch (70 dBc at tt) is missed at 69.7 dBc. The total power
+meets the specification's 200 uW but not the design target of 120 uW. The
+drawn DAC side covers 13508 um2 with 459 fF of extracted wiring,
+the comparator 1240 um2 with 66 fF, and the switch pair 7753 um2 with
+259 fF. The corner crossings, run outside CI by `make -j3 crossings`, are
+recorded in doc/crossings.rst, and every row of the specification holds at
+all five. All six planted faults are caught.
 
-The CPU time of one run of each bench at tt is given in the following table.
-The levels, model, logic and flow figures are the CPU time that each command
-logged in the clean-clone run, and the others come from `signoff sim
-signoff/nitsar.toml BENCH --corner tt --samples 0 -j 1` runs with the
-extracted switch (user time).
+The CPU time of one run of each bench at tt is given in the following table,
+from the logs of the clean-clone run (levels, model, flow and logic as the
+commands logged them).
 
-| Bench           | CPU time | Ceiling |
-|-----------------|----------|---------|
-| levels          | 8.4 min (8.9 at slow_cold)  | 11 min |
-| model           | 1.6 min (1.8 at fast_hot)   | 4 min  |
-| power           | 1.7 min  | 2 min   |
-| overrange       | 2.1 min  |         |
-| switch_sfdr     | 50 s     | 3 min   |
-| switch_droop    | 9 s      | 1 min   |
-| switch_recovery | 14 s     |         |
-| comparator      | 19 s     | 2 min   |
-| dac_settling    | 35 s     | 2 min   |
-| logic           | 2 s      | 1 min   |
-| flow            | 87 s     | 10 min  |
+| Bench             | CPU time | Ceiling |
+|-------------------|----------|---------|
+| levels            | 11.8 min (10.2 in the whole circuit) | 12 min |
+| model             | 3.3 min |        |
+| comparator_memory | 2.2 min |       |
+| flow              | 93 s | 10 min  |
 
-The levels ceiling is 10 CPU-minutes, and the extracted switch may raise it
-by a tenth. The clean-clone run of .ci/run took 14.6 minutes on 8 cores and
-84 CPU-minutes, planted faults included.
+The levels bench at tt takes 11.8 CPU-minutes on the drawn front end, of
+which 10.2 are the whole-circuit run, against the 12 CPU-minutes allowed. In
+an earlier clean-clone run that shared the cores with a sine and the
+crossings, the same runs logged 17 to 18 CPU-minutes. The clean-clone run of
+.ci/run on commit 0fda0ee, which ran every configuration, took 23 minutes on
+8 cores.
 
 ## 2. Ports
 
