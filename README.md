@@ -132,8 +132,8 @@ The levels bench at tt takes 11.8 CPU-minutes on the drawn front end, of
 which 10.2 are the whole-circuit run, against the 12 CPU-minutes allowed. In
 an earlier clean-clone run that shared the cores with a sine and the
 crossings, the same runs logged 17 to 18 CPU-minutes. The clean-clone run of
-.ci/run on commit 0fda0ee, which ran every configuration, took 23 minutes on
-8 cores.
+.ci/run on commit c1ebb57 took 25 minutes on 8 cores, with one more levels
+run beside it, and exited 0 with all six planted faults caught.
 
 ## 2. Ports
 
